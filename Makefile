@@ -1,0 +1,51 @@
+# gerant-thermo: temperature sensor macro on sky130A
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/thermo.toml
+
+.PHONY: all proof test unit logic signoff curvature review plots clean
+
+all: cosim
+
+include mk/logic.mk
+
+# whole-circuit conversion at tt: prints COUNT and the pin frequency
+proof: cosim
+	$(SIGNOFF) sim $(CONFIG) proof --corner tt --samples 0
+
+unit:
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
+
+logic: logic-test
+
+signoff: cosim
+	$(SIGNOFF) run $(CONFIG)
+
+test: unit logic signoff
+
+# curvature constant from the typical corner, written to benches/curvature.txt
+curvature:
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 || true
+	$(PYTHON) benches/measure.py fit-curvature \
+	  build/signoff/thermo.sim.tempco/spec/tempco/tt/tempco.dat \
+	  --out benches/curvature.txt \
+	  --source "tempco bench, transistors at tt (schematic)"
+
+# review runs too long or special for CI; results go in doc/design_review.rst
+review: cosim
+	$(SIGNOFF) sim benches/review/review.toml bias_tempco --corner tt --samples 0
+	$(SIGNOFF) sim benches/review/review.toml vref_dip --corner tt --samples 0
+	$(SIGNOFF) sim benches/review/review.toml startup_hold --corner ss --samples 0
+	$(SIGNOFF) sim $(CONFIG) deadtime --corner tt --samples 0
+	$(SIGNOFF) sim $(CONFIG) deadtime --corner ss --samples 0
+	$(SIGNOFF) sim $(CONFIG) iforce --corner tt --samples 0
+
+clean:
+	rm -rf build
+
+# figures of the documentation, from fresh tempco and start-up runs
+plots:
+	$(SIGNOFF) sim $(CONFIG) tempco --samples 0 || true
+	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 || true
+	$(PYTHON) doc/plots.py

@@ -1,0 +1,58 @@
+* supply: frequency at 1.62, 1.8 and 1.98 V, 27 C
+
+* supply, reference and test pins through their source impedances
+vsup vsup 0 {vdd}
+rsup vsup vsl 2
+lsup vsl VDD 1n
+vvref vrs 0 {vref}
+rvref vrs VREF 1k
+vtif tifs 0 0
+rtif tifs TEST_IFORCE 1k
+vtosc toscs 0 0
+rtosc toscs TEST_OSC 1k
+iforce IFORCE 0 0
+rforce IFORCE 0 100Meg
+
+* levels above the leaf cells
+.include $ROOT/cells/osc.sp
+.include $ROOT/cells/core.sp
+.include $ROOT/cells/thermo.sp
+
+xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+
+* loads: the logic's OSC input and the pad
+cosc OSC 0 10f
+cpad OSC_OUT 0 100f
+
+* start the ramp from 0 V, not from the comparator's balance point
+.ic v(xdut.xcore.ramp)=0
+
+.csparam vdd_c={vdd}
+
+.control
+let fsup = vector(3)
+let vsups = vector(3)
+let vsups[0] = 1.62
+let vsups[1] = 1.8
+let vsups[2] = 1.98
+let k = 0
+while k < 3
+  let vs = vsups[k]
+  alter vsup dc = $&vs
+  let vth = vs / 2
+  tran 0.5n 24u 0 0.5n
+  meas tran ta when v(osc)=$&vth rise=4
+  meas tran tb when v(osc)=$&vth rise=20
+  let fsup[k] = 16 / (tb - ta)
+  print fsup[k]
+  destroy all
+  let k = k + 1
+end
+let f162_mhz = fsup[0] / 1e6
+let f180_mhz = fsup[1] / 1e6
+let f198_mhz = fsup[2] / 1e6
+let pct_per_v = 100 * abs(fsup[2] - fsup[0]) / (0.36 * fsup[1])
+print f162_mhz f180_mhz f198_mhz
+print pct_per_v
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the schematic (transistors with junction areas and estimated wire loads). Runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml``, all on 2026-12-22.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - R1
+     - serious
+     - A reset triggered by a rising comparator edge leaves the switch open whenever RAMP passes VREF without a clean edge (from the operating point, after a VREF dip, on a slow supply ramp), and RAMP parks above VREF.
+     - Level-sensitive reset: the switch conducts while the comparator output says RAMP is above VREF and for a minimum width after it. Oscillator benches start RAMP from 0 V.
+     - osc bench: first OSC edge at 0.51 us at tt (sim osc tt). VREF at 0 V for 10 us, then 0.6 V: OSC resumes 0.38 us after VREF returns and runs at 1.952 MHz over the next eight periods (review vref_dip tt). Supply held at 1.2 V for 10 us inside the 100 us ramp at ss: bias and oscillator had both settled 23.5 us before the supply reached 1.62 V, with no parked ramp; the run gives bias_settle_us and first_edge_us of 0 (review startup_hold ss).
+   * - R2
+     - serious
+     - The start-up figures could pass a dead bias or an oscillator that stalls after a few edges.
+     - The bias must end above 50 mV across the resistor, the first edge starts eight good periods, and OSC must toggle to the end. A failed measure never becomes zero.
+     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. The fault startup_tied_off (start-up gates wired to VSS) fails startup_bias: at tt both ramps give no value because the bias stays dead (sim startup tt on a patched copy).
+   * - R3
+     - serious
+     - The first count after reset is one or two short, because the OSC domain's reset synchroniser still holds the gate synchroniser for the first OSC edges.
+     - The first window opens only after the OSC domain has come out of reset. In the counter this is done by the probe handshake that precedes every window, whose acknowledge cannot rise before that release.
+     - Logic testbench: reset released at 16 phases of one OSC period at 1 MHz and 5 MHz, first COUNT within one count (sim logic: 0 failures). Proof reads the first DONE: count_error 0.39, 0.10 and 0.03 at tt, ss and ff (sim proof).
+   * - R4
+     - serious
+     - ERR misses a silent oscillator, in the short window because the gate falls before the timeout, and an oscillator that stops mid-window leaves DONE and ERR low.
+     - Four-phase handshake with a timeout on each phase of 2^10 CLK cycles or the window, whichever is shorter. A timeout gives DONE with ERR and COUNT = 0.
+     - Logic testbench: OSC silent from reset in both window lengths, stopped mid-window, and silent after a good conversion (sim logic: 0 failures).
+   * - R5
+     - serious
+     - A tester current left on at IFORCE after TEST_IFORCE falls pulls the pin below ground, and the switch's NMOS then draws current from the bias diode node.
+     - A shunt NMOS holds the pin side of the switch at VSS while TEST_IFORCE is low.
+     - iforce bench, 5 uA left on when TEST_IFORCE falls at 20 us: lowest pin voltage -2.0 mV, frequency 40 us later within 0.014% of normal mode at tt (sim iforce tt). Rows iforce_pin and iforce_return hold it at every corner.
+   * - R6
+     - serious
+     - The comparator delay, set by its first-stage time constant, makes the dead time about 5.5% of the period, and a delay that moves with VDD alone breaks the supply row.
+     - Dead time budgeted at 6% of the period and at less than 5 %/V. Every delay is set by a bias current.
+     - deadtime bench, 2.5 uA forced, 27 C: dead time 25.9, 28.9 and 22.8 ns, that is 5.02, 5.01 and 4.96% of the period at tt, ss and ff (row dead_share, sim deadtime). It moves 5.6, 5.4 and 3.2 %/V from 1.62 to 1.98 V, still over the budget of 5 %/V at tt and ss, and stays open. The bench resolves the dead time to about 0.1 ns, so these figures are good to about 1 %/V. The movement costs the frequency under 0.3 %/V, and the supply row is met at every corner (R7).
+   * - R7
+     - serious
+     - Two terms that grow with VDD were missing from the supply budget: a trigger edge slewed to VDD/2 by a bias-current load, and the reset switch's charge injection.
+     - The trigger edge is pulled by an NMOS, the one-shot is timed by a current-starved stage, and the switch has a half-size dummy.
+     - supply bench at 27 C: 0.40, 0.56 and 0.42 %/V at tt, ss and ff (sim supply), against the limit of 1 %/V. Comparator delay 18.8 and 18.7 ns and reset width 6.4 and 6.3 ns at 1.62 and 1.98 V at tt, and 17.0 and 16.8 ns, 5.7 and 5.6 ns at ff (sim deadtime).
+   * - R8
+     - serious
+     - The comparator's second stage on VBP would switch between saturation and triode every period and kick VBP by a large fraction of its current.
+     - A second bias leg through an NMOS mirror biases the comparator and the one-shot. VBP and VBPC are decoupled to VDD by MIM. Bias settling is judged on per-period means.
+     - osc bench: VBP ripple 4.1, 2.3 and 6.1 mV at tt, ss and ff, resistor-voltage ripple at most 0.004% peak to peak (sim osc). Per-period means of the resistor voltage over the last 5 us of the start-up run vary by less than 1e-5% (sim startup).
+   * - R9
+     - serious
+     - The kit's mobility exponent UTE changes from bin to bin, and a pair built from two sizes loses most of its slope.
+     - Both sides of the pair are one repeated unit, nfet_01v8 W 7.5 um L 15 um (UTE -1.81 in its bin), three in series on each string, one string on the narrow side and four on the wide side. c is taken from the simulated typical corner.
+     - Ramp current from -40 to 85 C at tt: 1.884 to 3.098 uA, 2.536 uA at 27 C, chord slope 0.383 %/C (review bias_tempco tt). cells/bias.sp shows the one W and L on all 15 pair instances.
+   * - R10
+     - minor
+     - The flicker allocation was too small for the kit's noise parameters.
+     - At least 150 um^2 for each device of the pair and of the bias PMOS (pair strings 337 um^2, PMOS 162 um^2).
+     - noise bench prints each device's share: at tt the comparator's NMOS mirror load (xcmp.xn2 26.9%, xcmp.xn1 25.7% of sigma_y squared), the bias PMOS xbias.xpa 14.9%, the narrow string's first unit xbias.xn1a 11.1%, xbias.xpb 6.5%, and each poly resistor segment under 0.1% (sim noise tt). The total is 0.0126 C rms at tt and 0.0107 C rms at ss. After a first cut with a 1 um^2 mirror load, which gave 80% of the noise and 0.020 C, the load was enlarged to 4 um^2.
+   * - R11
+     - minor
+     - Quantization was taken as 1/sqrt(12) count instead of 0.41 count with random start and end phases.
+     - Noise table corrected. The model will draw a random start phase.
+     - Not built yet: the model bench at ss with the fractional count swept stands in the pending list.
+   * - R12
+     - minor
+     - A comparator tail on VBP left 70 mV of headroom at ss, -40 C, 1.62 V.
+     - Tails from the second leg, input pair body tied to its source.
+     - Comparator at its balance point (both inputs at 0.6 V) at ss, -40 C, 1.62 V: tail Vds 0.346 V against Vdsat 0.068 V, a margin of 0.28 V (review cmp_headroom ss, with --schematic).
+
+Second review
+-------------
+
+A second reading of the plan found three more cases. The first and the third held for the plan as written. The second held for the handshake of the plan and is fixed in the counter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 25 35
+
+   * - Case
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - 1
+     - With TEST_IFORCE high the plan holds the pair and the start-up off. If the second leg and the VBPC sink hang on the pair's gate line, the comparator and one-shot lose their bias and OSC stops, and no bench sets TEST_IFORCE.
+     - Only the wide side's NMOS cascode is switched off in IFORCE mode. The narrow side keeps VN alive for the second leg, the VBPC sink and the start-up sense.
+     - iforce bench at 1 and 5 uA forced: 0.786 and 3.824 MHz at tt, and back in normal mode within 0.014% (sim iforce). Rows iforce_low, iforce_high and iforce_return hold it at every corner.
+   * - 2
+     - After a timed-out window the acknowledge can still be high, so the next window's rise phase passes at once and the counter, never cleared, adds both windows with ERR low. An oscillator that restarts after the gate rises loses counts without ERR.
+     - Every window is preceded by a probe handshake whose acknowledge must rise and fall within the phase timeouts. Both edges of the window's acknowledge must also come within twice the probe's fall delay plus four CLK cycles, or the conversion ends with ERR.
+     - Logic testbench: an oscillator stopped mid-window with the acknowledge high and restarted in the next window, and one restarting 50 us after the gate rises, in both window lengths. Every DONE with ERR low carries a count within one of f times the window (sim logic: 0 failures). An outage that starts and ends inside one window, or a restart within about four OSC periods of the gate's fall, cannot be seen by any handshake, and the testbench does not cover it.
+   * - 3
+     - The trim words had no equation, width, sign or scale, so the tester and the logic could read them differently.
+     - The page Conversion and trim words fixes the equation, both words (16-bit unsigned, offset in counts, gain in 2^-20 C per count) and the rounding.
+     - Not built yet: the conversion block and its logic-bench case, which derives both words from two counts as the tester does, stand in the pending list.

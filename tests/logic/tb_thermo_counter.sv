@@ -1,0 +1,356 @@
+`timescale 1ns / 1ps
+
+// Self-checking testbench of the conversion counter
+module tb_thermo_counter;
+
+  localparam real CLK_PERIOD = 62.5;
+  localparam real OSC_WIDTH = 6.0;
+  localparam real SIM_LIMIT = 120.0e6;
+
+  logic CLK = 1'b0;
+  logic RST_N = 1'b1;
+  logic START = 1'b0;
+  logic TEST_SHORT = 1'b1;
+  logic OSC = 1'b0;
+  logic [15:0] COUNT;
+  logic DONE, ERR;
+
+  thermo_counter dut (.*);
+
+  int failures = 0;
+  int unknown_outputs = 0;
+
+  always #(CLK_PERIOD / 2.0) CLK = ~CLK;
+
+  // Oscillator pulses
+  real osc_period = 500.0;
+  bit osc_on = 1'b0;
+  realtime osc_started = 0;
+
+  always begin : osc_pulses
+    wait (osc_on);
+    OSC = 1'b1;
+    #(OSC_WIDTH);
+    OSC = 1'b0;
+    #(osc_period - OSC_WIDTH);
+  end
+
+  task automatic osc_start(input real period);
+    osc_period = period;
+    osc_started = $realtime;
+    osc_on = 1'b1;
+  endtask
+
+  task automatic osc_stop;
+    osc_on = 1'b0;
+    disable osc_pulses;
+    OSC = 1'b0;
+  endtask
+
+  function automatic int window_cycles;
+    return TEST_SHORT ? 256 : 65536;
+  endfunction
+
+  function automatic int timeout_cycles;
+    return TEST_SHORT ? 256 : 1024;
+  endfunction
+
+  function automatic real nominal_count;
+    return window_cycles() * CLK_PERIOD / osc_period;
+  endfunction
+
+  task automatic check(input bit condition, input string message);
+    if (!condition) begin
+      failures++;
+      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
+    end
+  endtask
+
+  // Every DONE is checked here. A result without ERR must carry f x window within one
+  // count, and the oscillator must have run for at least a whole window before it.
+  int done_total = 0;
+  logic [15:0] done_count;
+  logic done_err;
+  logic [15:0] previous_count = '0;
+  logic previous_done = 1'b0;
+
+  always @(negedge CLK) begin
+    if (RST_N === 1'b1) begin
+      check(!(DONE === 1'b1 && previous_done === 1'b1), "DONE high for more than one cycle");
+      check(DONE === 1'b1 || COUNT === previous_count, "COUNT changed without DONE");
+    end
+    previous_count = COUNT;
+    previous_done = DONE;
+  end
+
+  always @(negedge CLK)
+    if (DONE === 1'b1) begin
+      done_total++;
+      done_count = COUNT;
+      done_err = ERR;
+      if (ERR === 1'b1) begin
+        check(COUNT === 16'd0, $sformatf("ERR with COUNT %0d", COUNT));
+      end else begin
+        check(osc_on && $realtime - osc_started >= window_cycles() * CLK_PERIOD,
+              $sformatf("DONE without ERR after the oscillator was stopped (COUNT %0d)", COUNT));
+        check(COUNT >= nominal_count() - 1.0 && COUNT <= nominal_count() + 1.0,
+              $sformatf("COUNT %0d, expected %0.2f +/- 1", COUNT, nominal_count()));
+      end
+    end
+
+  // Unknown outputs
+  always @(negedge CLK)
+    if ($realtime > 1.0 && ^{COUNT, DONE, ERR} === 1'bx) begin
+      if (unknown_outputs < 10)
+        $display("UNKNOWN at %0.3f us: COUNT %b, DONE %b, ERR %b", $realtime / 1000.0,
+                 COUNT, DONE, ERR);
+      unknown_outputs++;
+    end
+
+  // Waits for the next DONE, at most the given number of CLK cycles
+  task automatic wait_done(input int max_cycles, output bit seen);
+    int done_before = done_total;
+    seen = 1'b0;
+    for (int i = 0; i < max_cycles && !seen; i++) begin
+      @(negedge CLK);
+      #1;
+      seen = done_total != done_before;
+    end
+  endtask
+
+  task automatic wait_cycles(input int cycles);
+    repeat (cycles) @(negedge CLK);
+  endtask
+
+  task automatic apply_reset(input bit short_window);
+    RST_N = 1'b0;
+    #1;
+    check(COUNT === 16'd0 && DONE === 1'b0 && ERR === 1'b0,
+          "outputs not cleared by RST_N");
+    TEST_SHORT = short_window;
+    wait_cycles(4);
+    #(17.0);
+    RST_N = 1'b1;
+  endtask
+
+  // Resets with a running oscillator and waits for a good conversion
+  task automatic start_good(input bit short_window, input real period, input string label);
+    bit seen;
+    osc_stop;
+    osc_start(period);
+    START = 1'b1;
+    apply_reset(short_window);
+    wait_done(window_cycles() + 6 * timeout_cycles(), seen);
+    check(seen && done_err === 1'b0, {label, ": no good conversion after reset"});
+  endtask
+
+  // Waits for the gate of the next window, past its probe
+  task automatic wait_window_gate;
+    @(posedge dut.gate);
+    @(negedge dut.gate);
+    @(posedge dut.gate);
+  endtask
+
+  // First count after reset at 16 release phases over one OSC period
+  task automatic reset_phases(input real period);
+    bit seen;
+    for (int phase = 0; phase < 16; phase++) begin
+      RST_N = 1'b0;
+      START = 1'b1;
+      TEST_SHORT = 1'b1;
+      osc_stop;
+      #(CLK_PERIOD * 3 + 7.0 * phase);
+      osc_start(period);
+      #(3 * period + phase * period / 16.0);
+      RST_N = 1'b1;
+      wait_done(window_cycles() + 4 * timeout_cycles(), seen);
+      check(seen, $sformatf("reset phase %0d at %0.1f MHz: no DONE", phase, 1000.0 / period));
+      check(done_err === 1'b0,
+            $sformatf("reset phase %0d at %0.1f MHz: first DONE has ERR", phase, 1000.0 / period));
+      check(done_count >= nominal_count() - 1.0 && done_count <= nominal_count() + 1.0,
+            $sformatf("reset phase %0d at %0.1f MHz: first COUNT %0d, expected %0.2f +/- 1",
+                      phase, 1000.0 / period, done_count, nominal_count()));
+    end
+  endtask
+
+  // Expects ERR conversions only, the first within the given cycles
+  task automatic expect_errors(input int first_cycles, input int repeats, input string label);
+    bit seen;
+    wait_done(first_cycles, seen);
+    check(seen && done_err === 1'b1 && done_count === 16'd0,
+          $sformatf("%s: no DONE with ERR within %0d cycles", label, first_cycles));
+    for (int i = 0; i < repeats; i++) begin
+      wait_done(timeout_cycles() + 8, seen);
+      check(seen && done_err === 1'b1 && done_count === 16'd0,
+            $sformatf("%s: no repeated DONE with ERR and a zero COUNT", label));
+    end
+  endtask
+
+  // Oscillator silent from reset
+  task automatic silent_from_reset(input bit short_window);
+    osc_stop;
+    START = 1'b1;
+    apply_reset(short_window);
+    expect_errors(timeout_cycles() + 8, 2,
+                  $sformatf("silent from reset, window %0d", window_cycles()));
+  endtask
+
+  // Oscillator stopped halfway through a window
+  task automatic stop_mid_window(input bit short_window, input real period);
+    start_good(short_window, period, "stop mid-window");
+    wait_window_gate;
+    #(window_cycles() * CLK_PERIOD / 2.0);
+    check(dut.gate_copy === 1'b1, "stop mid-window: acknowledge not high at the stop");
+    osc_stop;
+    expect_errors(window_cycles() / 2 + timeout_cycles() + 8, 2,
+                  $sformatf("stopped mid-window, window %0d", window_cycles()));
+  endtask
+
+  // Oscillator silent after a good conversion
+  task automatic silent_after_good(input bit short_window, input real period);
+    start_good(short_window, period, "silent after good");
+    osc_stop;
+    expect_errors(timeout_cycles() + 8, 2,
+                  $sformatf("silent after a good conversion, window %0d", window_cycles()));
+  endtask
+
+  // After a restart, a good conversion must follow within a few conversion times
+  task automatic expect_recovery(input real period, input string label);
+    bit seen;
+    int tries = 0;
+    osc_start(period);
+    do begin
+      wait_done(window_cycles() + 4 * timeout_cycles(), seen);
+      tries++;
+    end while (seen && done_err === 1'b1 && tries < 4);
+    check(seen && done_err === 1'b0, {label, ": no good conversion after the restart"});
+  endtask
+
+  // Recovery: stopped mid-window with the acknowledge high, restarted later
+  task automatic restart_after_stale(input bit short_window, input real period, input real delay);
+    stop_mid_window(short_window, period);
+    #(delay);
+    expect_recovery(period, $sformatf("restart %0.1f us after a stale acknowledge", delay / 1000.0));
+  endtask
+
+  // Recovery: stopped mid-window, restarted while the end of the window is acknowledged.
+  // A restart within about four OSC periods of the gate fall looks like an outage inside
+  // the window, which no handshake can see, so the delays start above that.
+  task automatic restart_in_fall(input bit short_window, input real period, input real delay);
+    start_good(short_window, period, "restart in fall");
+    wait_window_gate;
+    #(window_cycles() * CLK_PERIOD / 2.0);
+    osc_stop;
+    @(negedge dut.gate);
+    #(delay);
+    expect_recovery(period, $sformatf("restart %0.1f us after the window gate fell, window %0d",
+                                      delay / 1000.0, window_cycles()));
+  endtask
+
+  // Recovery: oscillator back 50 us after a gate rises, stopped before the probe
+  task automatic restart_after_probe_gate(input bit short_window, input real period);
+    start_good(short_window, period, "restart after probe gate");
+    osc_stop;
+    @(posedge dut.gate);
+    #(50.0e3);
+    expect_recovery(period, $sformatf("restart 50 us after a probe gate, window %0d",
+                                      window_cycles()));
+  endtask
+
+  // Recovery: oscillator stalls between the probe and the window, back 50 us after the gate
+  task automatic restart_after_window_gate(input bit short_window, input real period);
+    start_good(short_window, period, "restart after window gate");
+    @(posedge dut.gate);
+    @(negedge dut.gate);
+    @(negedge dut.gate_copy);
+    osc_stop;
+    @(posedge dut.gate);
+    #(50.0e3);
+    expect_recovery(period, $sformatf("restart 50 us after a window gate, window %0d",
+                                      window_cycles()));
+  endtask
+
+  // Back-to-back conversions at one frequency
+  task automatic back_to_back(input bit short_window, input real period, input int conversions);
+    bit seen;
+    start_good(short_window, period, "back-to-back");
+    for (int i = 1; i < conversions; i++) begin
+      wait_done(window_cycles() + 128, seen);
+      check(seen && done_err === 1'b0,
+            $sformatf("back-to-back at %0.2f MHz: conversion %0d late or with ERR",
+                      1000.0 / period, i + 1));
+    end
+  endtask
+
+  // START low ends the run after the conversion in progress
+  task automatic start_low;
+    bit seen;
+    start_good(1'b1, 400.0, "start low");
+    wait_cycles(40);
+    START = 1'b0;
+    wait_done(window_cycles() + 128, seen);
+    check(seen && done_err === 1'b0, "start low: conversion in progress did not finish");
+    wait_done(3 * window_cycles(), seen);
+    check(!seen, "start low: DONE while START was low");
+  endtask
+
+  // Reset in the middle of a long window
+  task automatic reset_mid_window;
+    bit seen;
+    start_good(1'b0, 500.0, "reset mid-window");
+    wait_window_gate;
+    #(1.0e6);
+    apply_reset(1'b0);
+    wait_done(window_cycles() + 4 * timeout_cycles(), seen);
+    check(seen && done_err === 1'b0, "reset mid-window: no good conversion after reset");
+  endtask
+
+  initial begin
+    #(SIM_LIMIT);
+    failures++;
+    $display("FAIL: testbench did not finish within %0.0f us", SIM_LIMIT / 1000.0);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+  // Power-on reset as an edge, so the asynchronous clears fire
+  initial begin
+    #0.5;
+    RST_N = 1'b0;
+    #0.5;
+    check(COUNT === 16'd0 && DONE === 1'b0 && ERR === 1'b0, "outputs not cleared by RST_N");
+
+    reset_phases(200.0);
+    reset_phases(1000.0);
+
+    silent_from_reset(1'b1);
+    silent_from_reset(1'b0);
+    stop_mid_window(1'b1, 500.0);
+    stop_mid_window(1'b0, 500.0);
+    silent_after_good(1'b1, 250.0);
+
+    for (int i = 0; i < 8; i++) restart_after_stale(1'b1, 500.0, 3.1e3 * i);
+    restart_after_stale(1'b0, 500.0, 2.5e6);
+    for (int i = 0; i < 4; i++) restart_in_fall(1'b1, 500.0, 3.0e3 + 4.0e3 * i);
+    restart_in_fall(1'b0, 500.0, 30.0e3);
+    restart_after_probe_gate(1'b1, 500.0);
+    restart_after_probe_gate(1'b0, 500.0);
+    restart_after_window_gate(1'b1, 500.0);
+    restart_after_window_gate(1'b0, 500.0);
+
+    back_to_back(1'b0, 500.0, 3);
+    silent_after_good(1'b0, 500.0);
+    back_to_back(1'b0, 1000.0, 2);
+    back_to_back(1'b1, 303.0, 6);
+    back_to_back(1'b1, 200.0, 4);
+    start_low;
+    reset_mid_window;
+
+    $display("conversions checked: %0d", done_total);
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule
