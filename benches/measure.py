@@ -168,6 +168,12 @@ class Integral:
 # start-up
 
 def measure_startup(path, vdd, cross):
+    """Start-up figures, and the reasons for any part that never settled.
+
+    A bias or an oscillator that never settles is a result, not a broken input: its
+    time is then given as the run's whole length after the crossing, at least 60 us,
+    so it fails any start-up limit. Broken or too short inputs raise MeasureError.
+    """
     if not vdd > 0:
         raise MeasureError(f"--vdd {vdd} is not positive")
     data = read_wrdata(path, STARTUP_COLUMNS)
@@ -183,63 +189,87 @@ def measure_startup(path, vdd, cross):
     t_cross = first_crossing(time, supply, cross - CROSS_TOLERANCE_V)
     if t_cross is None:
         raise MeasureError(f"v(vsup) never reaches {cross - CROSS_TOLERANCE_V:g} V")
+    if end - t_cross < SETTLE_MARGIN_S:
+        raise MeasureError(
+            f"run ends {(end - t_cross) * 1e6:.3g} us after the supply crossing, need {SETTLE_MARGIN_S * 1e6:g} us")
+    never_us = (end - t_cross) * 1e6
+    figures = {}
+    problems = []
 
     # oscillator edges and final period
     edges = rising_edges(time, osc, vdd / 2)
-    if edges.size < MIN_EDGES:
-        raise MeasureError(f"only {edges.size} rising OSC edges, need {MIN_EDGES}")
     final_start = end - FINAL_WINDOW_S
-    late = edges[edges >= final_start]
-    if late.size < 2:
-        raise MeasureError("OSC stops toggling before the last 5 us")
-    final_period = (late[-1] - late[0]) / (late.size - 1)
-    if end - edges[-1] > STALL_PERIODS * final_period:
-        raise MeasureError(f"OSC stops {(end - edges[-1]) * 1e6:.3g} us before the end of the run")
+    periods_usable = False
+    t_first = None
+    if edges.size < MIN_EDGES:
+        osc_problem = f"only {edges.size} rising OSC edges, need {MIN_EDGES}"
+    else:
+        late = edges[edges >= final_start]
+        if late.size < 2:
+            osc_problem = "OSC stops toggling before the last 5 us"
+        else:
+            final_period = (late[-1] - late[0]) / (late.size - 1)
+            figures["final_period_ns"] = final_period * 1e9
+            if end - edges[-1] > STALL_PERIODS * final_period:
+                osc_problem = f"OSC stops {(end - edges[-1]) * 1e6:.3g} us before the end of the run"
+            else:
+                periods_usable = True
+                osc_problem = None
+                # first of eight periods near the final one
+                good = np.abs(np.diff(edges) - final_period) <= PERIOD_BAND * final_period
+                run_length = 0
+                for index, ok in enumerate(good):
+                    run_length = run_length + 1 if ok else 0
+                    if run_length == PERIOD_RUN:
+                        t_first = edges[index - PERIOD_RUN + 1]
+                        break
+                if t_first is None:
+                    osc_problem = f"no {PERIOD_RUN} consecutive periods within 5% of the final period"
 
     # bias: final value and per-period means
     integral = Integral(time, vres)
     final = integral.mean(final_start, end)
+    figures["vres_final_mv"] = final * 1e3
+    t_settle = None
     if final < BIAS_MIN_V:
-        raise MeasureError(f"vres ends at {final * 1e3:.3g} mV, the bias never started")
-    starts, stops = edges[:-1], edges[1:]
-    means = integral.mean(starts, stops)
-    outside = np.flatnonzero(np.abs(means - final) > BIAS_BAND * final)
-    if outside.size and outside[-1] == means.size - 1:
-        raise MeasureError("vres per-period mean is not within 1% of its final value at the end")
-    settled = outside[-1] + 1 if outside.size else 0
-    t_settle = starts[settled]
-    if end - t_settle < SETTLE_MARGIN_S:
-        raise MeasureError(
-            f"run ends {(end - t_settle) * 1e6:.3g} us after the bias settles, need {SETTLE_MARGIN_S * 1e6:g} us")
+        bias_problem = f"vres ends at {final * 1e3:.3g} mV, the bias never started"
+    elif not periods_usable:
+        bias_problem = f"no oscillator periods to average vres over ({osc_problem})"
+    else:
+        starts, stops = edges[:-1], edges[1:]
+        means = integral.mean(starts, stops)
+        outside = np.flatnonzero(np.abs(means - final) > BIAS_BAND * final)
+        last = (starts >= final_start) & (stops <= end)
+        if np.count_nonzero(last) >= 2:
+            figures["vres_ripple_pct"] = (means[last].max() - means[last].min()) / final * 100
+        if outside.size and outside[-1] == means.size - 1:
+            bias_problem = "vres per-period mean is not within 1% of its final value at the end"
+        else:
+            settled = outside[-1] + 1 if outside.size else 0
+            t_settle = starts[settled]
+            bias_problem = None
+            if end - t_settle < SETTLE_MARGIN_S:
+                bias_problem = (f"run ends {(end - t_settle) * 1e6:.3g} us after the bias settles, "
+                                f"need {SETTLE_MARGIN_S * 1e6:g} us")
 
-    last = (starts >= final_start) & (stops <= end)
-    if np.count_nonzero(last) < 2:
-        raise MeasureError("fewer than two whole periods in the last 5 us")
-    ripple = (means[last].max() - means[last].min()) / final
+    if bias_problem is None:
+        signed = (t_settle - t_cross) * 1e6
+        figures["bias_settle_us"] = max(0.0, signed)
+        figures["bias_settle_signed_us"] = signed
+    else:
+        figures["bias_settle_us"] = never_us
+        problems.append(f"bias not settled: {bias_problem}")
+    figures["bias_settled"] = float(bias_problem is None)
 
-    # first of eight periods near the final one
-    good = np.abs(np.diff(edges) - final_period) <= PERIOD_BAND * final_period
-    run_length = 0
-    t_first = None
-    for index, ok in enumerate(good):
-        run_length = run_length + 1 if ok else 0
-        if run_length == PERIOD_RUN:
-            t_first = edges[index - PERIOD_RUN + 1]
-            break
-    if t_first is None:
-        raise MeasureError(f"no {PERIOD_RUN} consecutive periods within 5% of the final period")
-
-    settle_signed = (t_settle - t_cross) * 1e6
-    first_signed = (t_first - t_cross) * 1e6
-    return {
-        "bias_settle_us": max(0.0, settle_signed),
-        "bias_settle_signed_us": settle_signed,
-        "first_edge_us": max(0.0, first_signed),
-        "first_edge_signed_us": first_signed,
-        "vres_final_mv": final * 1e3,
-        "vres_ripple_pct": ripple * 100,
-        "final_period_ns": final_period * 1e9,
-    }
+    if osc_problem is None:
+        signed = (t_first - t_cross) * 1e6
+        figures["first_edge_us"] = max(0.0, signed)
+        figures["first_edge_signed_us"] = signed
+    else:
+        figures["first_edge_us"] = never_us
+        problems.append(f"no first edge: {osc_problem}")
+    figures["osc_settled"] = float(osc_problem is None)
+    return figures, problems
 
 
 # temperature response
@@ -318,7 +348,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "startup":
-            figures = measure_startup(args.file, args.vdd, args.cross)
+            figures, problems = measure_startup(args.file, args.vdd, args.cross)
+            for problem in problems:
+                print(f"measure.py startup: {problem}; its time is the run's length after the crossing",
+                      file=sys.stderr)
         elif args.command == "tempco":
             figures = measure_tempco(args.file, args.curvature)
         else:

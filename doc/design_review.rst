@@ -24,7 +24,7 @@ First review
      - serious
      - The start-up figures could pass a dead bias or an oscillator that stalls after a few edges.
      - The bias must end above 50 mV across the resistor, the first edge starts eight good periods, and OSC must toggle to the end. A failed measure never becomes zero.
-     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. The fault startup_tied_off (start-up gates wired to VSS) fails startup_bias: at tt both ramps give no value because the bias stays dead (sim startup tt on a patched copy).
+     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. A bias or oscillator that never settles is given the run's whole length after the crossing (at least 60 us), with the reason, so it fails both start-up rows and is never read as zero. The fault startup_tied_off (start-up gates wired to VSS) leaves the bias at 0.04 uV across the resistor, and bias_settle_us becomes 85 and 95 us for the two ramps at tt (measure.py on a patched copy's sim startup tt).
    * - R3
      - serious
      - The first count after reset is one or two short, because the OSC domain's reset synchroniser still holds the gate synchroniser for the first OSC edges.

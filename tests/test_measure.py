@@ -223,37 +223,68 @@ class PeriodMeans(unittest.TestCase):
         np.testing.assert_allclose(integral.mean(np.array([1.0, 2.0]), np.array([3.0, 6.0])), [5.0, 9.0])
 
 
-class StartupFailures(Scratch):
+class StartupNeverSettles(Scratch):
+    """A part that never settles gets the run's length after the crossing, with a reason."""
+
+    def assertNotSettled(self, record, reason, bias, osc, end=80e-6, cross=0.9e-6):
+        code, figures, stderr = run_measure("startup", record, "--vdd", "1.8")
+        self.assertEqual(code, 0, stderr)
+        self.assertIn(reason, stderr)
+        never = (end - cross) * 1e6
+        self.assertEqual(figures["bias_settled"], 0.0 if bias else 1.0)
+        self.assertEqual(figures["osc_settled"], 0.0 if osc else 1.0)
+        if bias:
+            self.assertAlmostEqual(figures["bias_settle_us"], never, delta=0.01)
+            self.assertNotIn("bias_settle_signed_us", figures)
+        else:
+            self.assertLess(figures["bias_settle_us"], 20)
+        if osc:
+            self.assertAlmostEqual(figures["first_edge_us"], never, delta=0.01)
+            self.assertNotIn("first_edge_signed_us", figures)
+        else:
+            self.assertLess(figures["first_edge_us"], 20)
+        # at least 60 us, so every start-up limit fails
+        self.assertGreater(never, 60)
+        return figures
+
     def test_dead_bias(self):
         record = self.path("dead.dat")
         startup_record(record, bias_final=5e-3, ripple=0, alternate=0)
-        self.assertFails(["startup", record, "--vdd", "1.8"], "bias never started")
+        figures = self.assertNotSettled(record, "bias never started", bias=True, osc=False)
+        self.assertAlmostEqual(figures["vres_final_mv"], 5.0, delta=0.05)
 
     def test_oscillator_stalls(self):
         record = self.path("stall.dat")
         startup_record(record, stall_after=20)
-        self.assertFails(["startup", record, "--vdd", "1.8"], "OSC stops")
+        self.assertNotSettled(record, "OSC stops", bias=True, osc=True)
 
     def test_oscillator_stalls_late(self):
         record = self.path("late.dat")
         edges = startup_record(record)
         startup_record(record, stall_after=int(np.count_nonzero(edges < 77e-6)))
-        self.assertFails(["startup", record, "--vdd", "1.8"], "before the end of the run")
+        self.assertNotSettled(record, "before the end of the run", bias=True, osc=True)
 
     def test_too_few_edges(self):
         record = self.path("few.dat")
         startup_record(record, stall_after=15)
-        self.assertFails(["startup", record, "--vdd", "1.8"], "only 15 rising")
+        self.assertNotSettled(record, "only 15 rising", bias=True, osc=True)
 
-    def test_run_ends_too_soon(self):
-        record = self.path("short.dat")
-        startup_record(record, end=60e-6)
-        self.assertFails(["startup", record, "--vdd", "1.8"], "after the bias settles")
+    def test_bias_settles_too_late(self):
+        record = self.path("slow.dat")
+        startup_record(record, bias_tau=6e-6)
+        self.assertNotSettled(record, "after the bias settles", bias=True, osc=False)
 
     def test_bias_never_settles(self):
         record = self.path("wobble.dat")
         startup_record(record, alternate=3e-3, alternate_from=0)
-        self.assertFails(["startup", record, "--vdd", "1.8"], "not within 1%")
+        self.assertNotSettled(record, "not within 1%", bias=True, osc=False)
+
+
+class StartupFailures(Scratch):
+    def test_run_ends_too_soon(self):
+        record = self.path("short.dat")
+        startup_record(record, end=60e-6)
+        self.assertFails(["startup", record, "--vdd", "1.8"], "after the supply crossing")
 
     def test_supply_never_crosses(self):
         record = self.path("low.dat")

@@ -18,12 +18,12 @@ The circuits are hand-written SPICE subcircuits in cells/, one block a file, wit
 
 ## Results
 
-Every figure below comes from transistors (the schematic, with junction areas and estimated wire loads; no block is drawn yet). The run column names the command that made the figure, on 2026-12-22: `sim B C` stands for `signoff sim signoff/thermo.toml B --corner C --samples 0`. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C) and ff with low R and C (1.98 V, 85 C); rows marked 27 C set that temperature at each corner's process and supply.
+Every figure below comes from transistors (the schematic, with junction areas and estimated wire loads; no block is drawn yet). The run column names the command that made the figure, on 2026-12-22: `sim B C` stands for `signoff sim signoff/thermo.toml B --corner C --samples 0`, and `signoff run` for the whole `signoff run signoff/thermo.toml` on a clean clone, which runs the mismatch samples at tt only. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C) and ff with low R and C (1.98 V, 85 C); rows marked 27 C set that temperature at each corner's process and supply.
 
 | Row | Limit | tt | ss | ff | Run | Status |
 |---|---|---|---|---|---|---|
 | f27, MHz at 27 C | 1.0 to 4.0 | 1.952 | 1.402 | 2.917 | sim osc | met on the schematic; the extracted core is pending |
-| f27_mismatch, 20 samples a corner | 1.0 to 4.0 | | | | signoff run | judged in CI, not run here |
+| f27_mismatch, 20 fixed-seed samples, MHz | 1.0 to 4.0 | 1.852 to 2.014 | | | signoff run | met on the schematic |
 | slope, %/C | at least 0.20 | 0.373 | 0.355 | 0.400 | sim tempco | met |
 | residual, C | within 2.0 (stretch 1.0) | 0.14 | 0.70 | 1.00 | sim tempco | met; stretch missed at ff by 0.002 C |
 | supply, %/V at 27 C | at most 1.0 | 0.40 | 0.56 | 0.42 | sim supply | met |

@@ -37,3 +37,7 @@ The start-up bench at ff with the 1 us ramp failed its first-edge measure: among
 ## Comparator mirror dominated the noise
 
 The first noise run gave 0.020 C rms at tt, within the specification's limit but over the stretch goal, and 80% of it came from the 1 um by 1 um NMOS mirror load of the comparator's first stage. A 4 um by 4 um load cut the noise to 0.010 C but doubled the comparator delay to 28 ns through the mirror's gate capacitance, and the dead time rose to 6.7% of the period. The load is now 2 um by 2 um: 0.013 C rms at tt with a delay of 19 ns.
+
+## Start-up fault read as a crash
+
+The planted fault that ties the start-up off was not caught by the first full run, although the start-up row failed. The start-up measure stopped with an error on a dead bias, so the row gave no value, and a run with no value counts as a crash rather than a failed figure. The measure now gives a bias or an oscillator that never settles the run's whole length after the supply crossing, at least 60 us, and says why on its error output. Broken or too short records still stop it with an error.
