@@ -252,23 +252,21 @@ def measure_startup(path, vdd, cross):
                 bias_problem = (f"run ends {(end - t_settle) * 1e6:.3g} us after the bias settles, "
                                 f"need {SETTLE_MARGIN_S * 1e6:g} us")
 
-    if bias_problem is None:
-        signed = (t_settle - t_cross) * 1e6
-        figures["bias_settle_us"] = max(0.0, signed)
-        figures["bias_settle_signed_us"] = signed
-    else:
-        figures["bias_settle_us"] = never_us
-        problems.append(f"bias not settled: {bias_problem}")
+    settle = None if bias_problem else t_settle
+    first = None if osc_problem else t_first
+    for name, when, problem in (("bias_settle", settle, bias_problem), ("first_edge", first, osc_problem)):
+        if problem is None:
+            signed = (when - t_cross) * 1e6
+            figures[f"{name}_us"] = max(0.0, signed)
+            figures[f"{name}_signed_us"] = signed
+        else:
+            figures[f"{name}_us"] = never_us
     figures["bias_settled"] = float(bias_problem is None)
-
-    if osc_problem is None:
-        signed = (t_first - t_cross) * 1e6
-        figures["first_edge_us"] = max(0.0, signed)
-        figures["first_edge_signed_us"] = signed
-    else:
-        figures["first_edge_us"] = never_us
-        problems.append(f"no first edge: {osc_problem}")
     figures["osc_settled"] = float(osc_problem is None)
+    if bias_problem:
+        problems.append(f"bias not settled: {bias_problem}")
+    if osc_problem:
+        problems.append(f"no first edge: {osc_problem}")
     return figures, problems
 
 
