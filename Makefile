@@ -20,7 +20,7 @@ unit:
 logic: logic-test
 
 signoff: cosim
-	$(SIGNOFF) run $(CONFIG)
+	signoff run signoff/thermo.toml
 
 test: unit logic signoff
 
