@@ -25,6 +25,8 @@ signoff: cosim
 test: unit logic signoff
 
 # curvature constant from the typical corner, written to benches/curvature.txt
+# The sim's own verdict is ignored here because the tempco rows still read the old
+# constant; a run that leaves no tempco.dat stops the fit with an error.
 curvature:
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 || true
 	$(PYTHON) benches/measure.py fit-curvature \
@@ -44,7 +46,8 @@ review: cosim
 clean:
 	rm -rf build
 
-# figures of the documentation, from fresh tempco and start-up runs
+# figures of the documentation, from fresh tempco and start-up runs; a row missed in
+# these runs does not stop the plots, a missing record does
 plots:
 	$(SIGNOFF) sim $(CONFIG) tempco --samples 0 || true
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 || true

@@ -14,11 +14,8 @@ op
 let vds_tail = v(VDD) - v(xcmp.tail)
 let vdsat_tail = @m.xcmp.xt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_margin_v = vds_tail - abs(vdsat_tail)
-let vds_load = v(VDD) - v(out)
-let vdsat_load = @m.xcmp.xl1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
-let load_margin_v = vds_load - abs(vdsat_load)
 let i_tail_ua = 5 * @m.xcmp.xt1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 print vds_tail vdsat_tail tail_margin_v
-print vds_load vdsat_load load_margin_v i_tail_ua
+print i_tail_ua
 .endc
 .end

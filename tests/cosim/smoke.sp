@@ -10,7 +10,8 @@ vstart start 0 1.8
 vshort test_short 0 1.8
 
 * Bridges and counter
-.model to_digital adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
+* one threshold: Icarus takes 0 to X to 1 as two rising edges
+.model to_digital adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 .model to_analog dac_bridge(out_low=0 out_high=1.8 t_rise=1n t_fall=1n)
 .model counter d_cosim simulation="ivlng" sim_args=["build/cosim/thermo_counter"]
 
