@@ -300,7 +300,7 @@ def measure(folder):
     level = op["vdd_v"] / 2
     low, high = read_columns(folder / "noise_osc_low.dat"), read_columns(folder / "noise_osc_high.dat")
     for name, run in (("noise_osc_low.dat", low), ("noise_osc_high.dat", high)):
-        check_bias(1000 * float(np.mean(run["v(xdut.xcore.xbias.vr)"][len(run["time"]) // 4:])), name)
+        check_bias(1000 * float(np.mean(run["vres"][len(run["time"]) // 4:])), name)
     freq_low = frequency(low["time"], low["v(osc)"], level)
     freq_high = frequency(high["time"], high["v(osc)"], level)
     slope = fractional_slope(freq_low, freq_high, op["temp_low_c"], op["temp_high_c"])

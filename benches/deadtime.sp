@@ -13,21 +13,20 @@ rtosc toscs TEST_OSC 1k
 iforce IFORCE 0 2.5u
 rforce IFORCE 0 100Meg
 
-* levels above the leaf cells
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+* ring around the core, the level above outbuf
+.include $ROOT/cells/ring.sp
 
-xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+xcore VDD 0 VREF TEST_IFORCE vbp OSC core
+xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
 
 * loads: the logic's OSC input and the pad
 cosc OSC 0 10f
 cpad OSC_OUT 0 100f
 
-.ic v(xdut.xcore.ramp)=0
+.ic v(xcore.ramp)=0
 * straight to gmin stepping: a plain Newton start overflows the res_xhigh_po body model at ff
 .option noopiter
-.save v(osc) v(xdut.xcore.ramp) v(xdut.xcore.xosc.cmp) v(xdut.xcore.xosc.rst) v(vref)
+.save v(osc) v(xcore.ramp) v(xcore.xosc.cmp) v(xcore.xosc.rst) v(vref)
 
 .control
 let supplies = vector(3)
@@ -49,15 +48,15 @@ while k < 3
   meas tran tb when v(osc)=$&vth rise=16
   let period[k] = (tb - ta) / 8
   * ramp time from the slope between 0.1 and 0.5 V of the same cycle
-  meas tran t1 when v(xdut.xcore.ramp)=0.1 rise=8
-  meas tran t2 when v(xdut.xcore.ramp)=0.5 rise=8
+  meas tran t1 when v(xcore.ramp)=0.1 rise=8
+  meas tran t2 when v(xcore.ramp)=0.5 rise=8
   meas tran vr avg v(vref) from=ta to=tb
   let tramp = vr * (t2 - t1) / 0.4
   let dead[k] = period[k] - tramp
-  meas tran tx when v(xdut.xcore.ramp)=v(vref) rise=8
-  meas tran tc when v(xdut.xcore.xosc.cmp)=$&vth fall=8
-  meas tran tr1 when v(xdut.xcore.xosc.rst)=$&vth rise=8
-  meas tran tr2 when v(xdut.xcore.xosc.rst)=$&vth fall=8
+  meas tran tx when v(xcore.ramp)=v(vref) rise=8
+  meas tran tc when v(xcore.xosc.cmp)=$&vth fall=8
+  meas tran tr1 when v(xcore.xosc.rst)=$&vth rise=8
+  meas tran tr2 when v(xcore.xosc.rst)=$&vth fall=8
   let delay[k] = tc - tx
   let width[k] = tr2 - tr1
   destroy all

@@ -14,18 +14,17 @@ rtosc toscs TEST_OSC 1k
 iforce IFORCE 0 {iforce_ua * 1u}
 rforce IFORCE 0 100Meg
 
-* levels above the leaf cells
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+* ring around the core, the level above outbuf
+.include $ROOT/cells/ring.sp
 
-xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+xcore VDD 0 VREF TEST_IFORCE vbp OSC core
+xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
 
 * loads: the logic's OSC input and the pad
 cosc OSC 0 10f
 cpad OSC_OUT 0 100f
 
-.ic v(xdut.xcore.ramp)=0
+.ic v(xcore.ramp)=0
 .save v(osc) v(iforce)
 .csparam vdd_c={vdd}
 .csparam iforce_c={iforce_ua}

@@ -38,14 +38,13 @@ rtosc toscs TOSC 1k
 iforce IFORCE 0 0
 rforce IFORCE 0 100Meg
 
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+.include $ROOT/cells/ring.sp
 
-xdut VDDT 0 VREFT IFORCE TIFT TOSC OSC OSC_OUT thermo
+xcore VDDT 0 VREFT TIFT vbpt OSC core
+xring VDDT 0 VREFT IFORCE TIFT TOSC OSC OSC_OUT vbpt ring
 cosc OSC 0 10f
 cpad OSC_OUT 0 100f
-.ic v(xdut.xcore.ramp)=0
+.ic v(xcore.ramp)=0
 
 * corner temperature, read back in the control block
 btemp TNODE 0 v=temper
@@ -109,15 +108,17 @@ destroy all
 let temp_low_c = corner[0] - 5
 let temp_high_c = corner[0] + 5
 print temp_low_c temp_high_c >> noise_op.txt
-save v(osc) v(xdut.xcore.xbias.vr)
+save v(osc) v(xcore.xbias.vr)
 alter vsupt dc = $&vdd_c
 option temp = $&temp_low_c
 tran 0.5n 16u 0 0.5n
-wrdata noise_osc_low.dat v(osc) v(xdut.xcore.xbias.vr)
+let vres = v(xcore.xbias.vr)
+wrdata noise_osc_low.dat v(osc) vres
 destroy all
 option temp = $&temp_high_c
 tran 0.5n 16u 0 0.5n
-wrdata noise_osc_high.dat v(osc) v(xdut.xcore.xbias.vr)
+let vres = v(xcore.xbias.vr)
+wrdata noise_osc_high.dat v(osc) vres
 destroy all
 .endc
 .end

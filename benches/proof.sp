@@ -26,12 +26,11 @@ rstart starts START 1k
 vshort shorts 0 {vdd}
 rshort shorts TEST_SHORT 1k
 
-* levels above the leaf cells
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+* ring around the core, the level above outbuf
+.include $ROOT/cells/ring.sp
 
-xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+xcore VDD 0 VREF TEST_IFORCE vbp OSC core
+xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
 
 * loads: the logic's OSC input and the pad
 cosc OSC 0 10f
@@ -51,7 +50,7 @@ aout [d_c15 d_c14 d_c13 d_c12 d_c11 d_c10 d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c
 + d_done d_err d_gate]
 + [c15 c14 c13 c12 c11 c10 c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 done err gate] to_analog
 
-.ic v(xdut.xcore.ramp)=0
+.ic v(xcore.ramp)=0
 .save v(osc_out) v(done) v(err) v(gate) v(c0) v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7)
 + v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15)
 .csparam vdd_c={vdd}

@@ -13,25 +13,24 @@ rtosc toscs TEST_OSC 1k
 iforce IFORCE 0 0
 rforce IFORCE 0 100Meg
 
-* levels above the leaf cells
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+* ring around the core, the level above outbuf
+.include $ROOT/cells/ring.sp
 
-xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+xcore VDD 0 VREF TEST_IFORCE vbp OSC core
+xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
 
 * loads: the logic's OSC input and the pad
 cosc OSC 0 10f
 cpad OSC_OUT 0 100f
 
-.save v(vsup) v(osc) v(xdut.xcore.xbias.vr)
+.save v(vsup) v(osc) v(xcore.xbias.vr)
 .csparam ramp_c={ramp_us}
 
 .control
 * 85 us after the end of the ramp: settling must hold for 60 us after a 20 us limit
 let tstop = (ramp_c + 85) * 1e-6
 tran 0.5n $&tstop 0 0.5n
-let vres = v(xdut.xcore.xbias.vr)
+let vres = v(xcore.xbias.vr)
 set wr_singlescale
 set wr_vecnames
 wrdata startup.dat v(vsup) vres v(osc)

@@ -13,19 +13,18 @@ rtosc toscs TEST_OSC 1k
 iforce IFORCE 0 0
 rforce IFORCE 0 100Meg
 
-* levels above the leaf cells
-.include $ROOT/cells/osc.sp
-.include $ROOT/cells/core.sp
-.include $ROOT/cells/thermo.sp
+* ring around the core, the level above outbuf
+.include $ROOT/cells/ring.sp
 
-xdut VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT thermo
+xcore VDD 0 VREF TEST_IFORCE vbp OSC core
+xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
 
 * loads: the logic's OSC input and the pad
 cosc OSC 0 10f
 cpad OSC_OUT 0 100f
 
 * start the ramp from 0 V, not from the comparator's balance point
-.ic v(xdut.xcore.ramp)=0
+.ic v(xcore.ramp)=0
 
 .csparam vdd_c={vdd}
 

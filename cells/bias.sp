@@ -73,9 +73,4 @@ xplg2 VBP2 VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8
 xcdp VDD VBP sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcdc VDD VBPC sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
-* est. wire
-cw1 VBP VSS 20f
-cw2 vn VSS 20f
-cw3 vr VSS 10f
-
 .ends bias

@@ -101,7 +101,7 @@ class Case:
 
         for name, freq in (("noise_osc_low.dat", self.freq_low), ("noise_osc_high.dat", self.freq_high)):
             time, volts = square_wave(freq)
-            write_columns(os.path.join(folder, name), {"time": time, "v(osc)": volts, "v(xdut.xcore.xbias.vr)": np.full(len(time), 0.15)})
+            write_columns(os.path.join(folder, name), {"time": time, "v(osc)": volts, "vres": np.full(len(time), 0.15)})
 
     def expected(self):
         ramp = (2 * math.log(2) * self.flicker_current + self.white_current / (2 * TAU)) / self.current**2
