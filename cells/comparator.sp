@@ -1,13 +1,19 @@
 * Ramp comparator: OUT falls when INP rises above INN
 .subckt comparator INP INN OUT VBP2 VDD VSS
 
-* first-stage tail, 5 units of the VBP2 leg, 2.8 uA at tt and 1.4 uA at ss
-* L 2 keeps Vdsat near 0.1 V for the 1.40 V stack at ss
+* first-stage tail, 10 units of the VBP2 leg, about 5.6 uA at tt
+* L 2 keeps Vdsat near 0.1 V for the 1.40 V stack at ss. 10 rather than 5 units,
+* because the drawn D2 node carries about 7 fF of wiring, which cost 8 ns of delay at 2.8 uA
 XT1 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT3 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT4 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT5 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT6 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT7 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT8 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT9 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT10 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own well on TAIL so Vsg has no body effect at the 0.6 V input
 * W 8 for gm, L 1 against offset; the ramp passes VREF at 1.25 mV/ns
@@ -20,8 +26,10 @@ XN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XN2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage: the falling edge that starts a reset is pulled by XN3,
-* the 6-unit load only restores OUT after the reset
-XN3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the 6-unit load only restores OUT after the reset; XN3 has the W/L of XN1, so at
+* balance it carries one side's 5 units and the load wins. W 0.5 L 0.5
+* keeps its gate small, because D2 sets the delay
+XN3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XL1 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
