@@ -6,12 +6,14 @@ CONFIG := signoff/thermo.toml
 
 .PHONY: all proof test unit logic signoff curvature review plots clean
 
-all: cosim
+all: cosim gds
 
 include mk/logic.mk
+include mk/review.mk
+include mk/layout.mk
 
 # whole-circuit conversion at tt: prints COUNT and the pin frequency
-proof: cosim
+proof: cosim gds
 	$(SIGNOFF) sim $(CONFIG) proof --corner tt --samples 0
 
 unit:
@@ -19,7 +21,9 @@ unit:
 
 logic: logic-test
 
-signoff: cosim
+# the drawn core alone first, then the whole macro on its extraction
+signoff: cosim gds
+	signoff run signoff/core.toml
 	signoff run signoff/thermo.toml
 
 test: unit logic signoff
@@ -27,15 +31,15 @@ test: unit logic signoff
 # curvature constant from the typical corner, written to benches/curvature.txt
 # The sim's own verdict is ignored here because the tempco rows still read the old
 # constant; a run that leaves no tempco.dat stops the fit with an error.
-curvature:
+curvature: gds
 	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 0 || true
 	$(PYTHON) benches/measure.py fit-curvature \
 	  build/signoff/thermo.sim.tempco/spec/tempco/tt/tempco.dat \
 	  --out benches/curvature.txt \
-	  --source "tempco bench, transistors at tt (schematic)"
+	  --source "tempco bench at tt, drawn core extracted"
 
 # review runs too long or special for CI; results go in doc/design_review.rst
-review: cosim
+review: cosim gds
 	$(SIGNOFF) sim benches/review/review.toml bias_tempco --corner tt --samples 0
 	$(SIGNOFF) sim benches/review/review.toml vref_dip --corner tt --samples 0
 	$(SIGNOFF) sim benches/review/review.toml startup_hold --corner ss --samples 0
@@ -48,7 +52,7 @@ clean:
 
 # figures of the documentation, from fresh tempco and start-up runs; a row missed in
 # these runs does not stop the plots, a missing record does
-plots:
+plots: gds
 	$(SIGNOFF) sim $(CONFIG) tempco --samples 0 || true
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 || true
 	$(PYTHON) doc/plots.py

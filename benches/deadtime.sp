@@ -24,8 +24,6 @@ cosc OSC 0 10f
 cpad OSC_OUT 0 100f
 
 .ic v(xcore.ramp)=0
-* straight to gmin stepping: a plain Newton start overflows the res_xhigh_po body model at ff
-.option noopiter
 .save v(osc) v(xcore.ramp) v(xcore.xosc.cmp) v(xcore.xosc.rst) v(vref)
 
 .control

@@ -75,7 +75,6 @@ let iramp_ua = i(vsense) * 1e6
 let vr_mv = v(xbias.vr) * 1000
 * start-up pull-downs, sources on VSS
 let startup_vgs_mv = v(xbias.st) * 1000
-let node_rl1_v = v(xbias.rl1)
 let node_st_v = v(xbias.st)
 let node_vn_v = v(xbias.vn)
 let node_vnc_v = v(xbias.vnc)
@@ -84,7 +83,7 @@ let node_vbpc_v = v(vbpc)
 let node_vbp2_v = v(vbp2)
 print iramp_ua vr_mv startup_vgs_mv
 print temp_c vdd_v vref_v iramp_ua vr_mv startup_vgs_mv > noise_op.txt
-print node_rl1_v node_st_v node_vn_v node_vnc_v node_vbp_v node_vbpc_v node_vbp2_v >> noise_op.txt
+print node_st_v node_vn_v node_vnc_v node_vbp_v node_vbpc_v node_vbp2_v >> noise_op.txt
 destroy all
 
 set wr_singlescale

@@ -56,8 +56,10 @@ xpsw vnc TEST_IFORCE nacg VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=
 xnsw nacg TEST_IFORCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * start-up: leak pulls st high while VN carries no current
-xrl1 VDD rl1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=170
-xrl2 rl1 st  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=170
+* One strip with no join. A join between strips is held only by two res_xhigh_po bodies, whose
+* kit model goes negative past about 1.4 kV per 170 um, so a Newton trial that lands there runs
+* away until the body term overflows. st is held by the drain junction of xnsn.
+xrl VDD st VSS sky130_fd_pr__res_xhigh_po w=0.35 l=340
 xnsn st vn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=6 ad=0.44 as=0.44 pd=3.58 ps=3.58
 * st pulls VBP and VBPC down, never VN: VN rises only once the PMOS side carries current,
 * and the cascode bias VNC needs VBP low, so lifting VN alone leaves a dead loop

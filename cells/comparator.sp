@@ -26,10 +26,11 @@ XN1 D1 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XN2 D2 D1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage: the falling edge that starts a reset is pulled by XN3,
-* the 6-unit load only restores OUT after the reset; XN3 has the W/L of XN1, so at
-* balance it carries one side's 5 units and the load wins. W 0.5 L 0.5
-* keeps its gate small, because D2 sets the delay
-XN3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* the 6-unit load only restores OUT after the reset
+* XN3 has twice the W/L of XN1. At W 0.5 it lost to the load at fs and 85 C, OUT fell only
+* part way before the one-shot fired, and the dead time rose with temperature instead of
+* following 1/I, which left 4.6 C of residual at fs.
+XN3 OUT D2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL1 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL2 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XL3 OUT VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

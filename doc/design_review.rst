@@ -101,3 +101,350 @@ A second reading of the plan found three more cases. The first and the third hel
      - The trim words had no equation, width, sign or scale, so the tester and the logic could read them differently.
      - The page Conversion and trim words fixes the equation, both words (16-bit unsigned, offset in counts, gain in 2^-20 C per count) and the rounding.
      - Not built yet: the conversion block and its logic-bench case, which derives both words from two counts as the tester does, stand in the pending list.
+
+Crossings of the corners
+------------------------
+
+The named corners move process, supply, temperature and the passives together. The ranges of the specification also let them cross, so each block's shortest bench ran once at four crossings, and the tempco bench ran at all five processes at both ends of the supply. Every run was on the schematic, with the one-strip leak and the comparator of this section, on 2026-12-22. ``make crossings`` repeats them, and a run named ``cross B C`` is ``signoff sim benches/review/crossings.toml B --corner C --samples 0``. The residuals use the committed curvature (c = 1.21812e-4). No run.log of these runs holds an ngspice error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 15 15
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - R and C
+   * - ss_cold_198
+     - ss
+     - 1.98 V
+     - -40 C
+     - high
+   * - ff_hot_162
+     - ff
+     - 1.62 V
+     - 85 C
+     - low
+   * - ss_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+   * - ff_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+   * - tt, ss, ff, sf, fs at 162 and 198
+     - as named
+     - 1.62 and 1.98 V
+     - swept by the bench
+     - high for ss, low for ff, nominal otherwise
+   * - sf_198_rc_high
+     - sf
+     - 1.98 V
+     - swept by the bench
+     - high
+
+Each block got its shortest bench that exercises it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 20 55
+
+   * - Block
+     - Bench
+     - Why this one
+   * - bias with start-up
+     - startup
+     - the only bench that starts the bias from zero, with both supply ramps
+   * - mirror
+     - bias_tempco
+     - operating points only, ramp current through the mirror from -40 to 85 C
+   * - comparator
+     - cmp_headroom
+     - operating point at balance, tail headroom
+   * - one-shot
+     - deadtime
+     - reset width and comparator delay at 1.62, 1.8 and 1.98 V, with 2.5 uA forced
+   * - oscillator
+     - osc
+     - f27 in one short transient
+   * - output buffer
+     - proof
+     - the only bench with TEST_OSC high
+   * - IFORCE switch
+     - iforce
+     - deadtime also passes current through the switch, but only iforce drives both its states and the shunt
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 36 22 18
+
+   * - Case
+     - Bench
+     - Figures
+     - Result against the limit
+     - Action
+   * - ss_cold_198
+     - startup
+     - bias settled after 9.4 and 0 us, first edge after 7.6 and 0 us, for ramps of 1 and 100 us
+     - met (20 and 50 us)
+     - none
+   * - ss_cold_198
+     - bias_tempco
+     - ramp current 2.03 uA at 27 C, chord slope 0.362 %/C
+     - no limit of its own; the frequency slope must reach 0.20 %/C
+     - none
+   * - ss_cold_198
+     - cmp_headroom
+     - tail Vds 0.666 V against Vdsat 0.068 V, a margin of 0.60 V, tail current 1.44 uA
+     - no limit of its own; the margin is positive
+     - none
+   * - ss_cold_198
+     - deadtime
+     - reset width 5.55 and 5.24 ns, comparator delay 13.3 and 13.0 ns at 1.62 and 1.98 V, dead time 3.46 % of the period, moving 12.5 %/V
+     - under the 6 % of the row dead_share; over the 5 %/V budget, as at the named corners
+     - none; R6 keeps that budget open, and the supply row is met at every named corner
+   * - ss_cold_198
+     - osc
+     - f27 1.435 MHz
+     - met (1.0 to 4.0 MHz)
+     - none
+   * - ss_cold_198
+     - proof
+     - COUNT 17, pin frequency 1.090 MHz, count error 0.43
+     - met (1 count)
+     - none
+   * - ss_cold_198
+     - iforce
+     - 0.721 and 3.524 MHz with 1 and 5 uA forced, return error 0.004 %, lowest pin -1.6 mV
+     - met (0.6 to 1.0 and 3.0 to 5.0 MHz, 0.1 %, -0.1 V)
+     - none
+   * - ff_hot_162
+     - startup
+     - bias settled after 11.1 and 0 us, first edge after 8.6 and 0 us, for ramps of 1 and 100 us
+     - met (20 and 50 us)
+     - none
+   * - ff_hot_162
+     - bias_tempco
+     - ramp current 3.38 uA at 27 C, chord slope 0.411 %/C
+     - no limit of its own; the frequency slope must reach 0.20 %/C
+     - none
+   * - ff_hot_162
+     - cmp_headroom
+     - tail Vds 0.585 V against Vdsat 0.170 V, a margin of 0.41 V, tail current 4.96 uA
+     - no limit of its own; the margin is positive
+     - none
+   * - ff_hot_162
+     - deadtime
+     - reset width 3.84 and 3.70 ns, comparator delay 11.9 and 11.9 ns at 1.62 and 1.98 V, dead time 3.14 % of the period, moving 2.6 %/V
+     - under the 6 % of the row dead_share, and within the 5 %/V budget
+     - none
+   * - ff_hot_162
+     - osc
+     - f27 2.987 MHz
+     - met (1.0 to 4.0 MHz)
+     - none
+   * - ff_hot_162
+     - proof
+     - COUNT 59, pin frequency 3.697 MHz, count error 0.16
+     - met (1 count)
+     - none
+   * - ff_hot_162
+     - iforce
+     - 0.903 and 4.442 MHz with 1 and 5 uA forced, return error 0.064 %, lowest pin -2.3 mV
+     - met (0.6 to 1.0 and 3.0 to 5.0 MHz, 0.1 %, -0.1 V)
+     - none
+   * - ss_rc_low
+     - startup
+     - bias settled after 8.7 and 0 us, first edge after 6.9 and 0 us, for ramps of 1 and 100 us
+     - met (20 and 50 us)
+     - none
+   * - ss_rc_low
+     - bias_tempco
+     - ramp current 3.56 uA at 27 C, chord slope 0.413 %/C
+     - no limit of its own; the frequency slope must reach 0.20 %/C
+     - none
+   * - ss_rc_low
+     - cmp_headroom
+     - tail Vds 0.280 V against Vdsat 0.083 V, a margin of 0.20 V, tail current 2.27 uA
+     - no limit of its own; the margin is positive
+     - none
+   * - ss_rc_low
+     - deadtime
+     - reset width 5.57 and 5.24 ns, comparator delay 12.5 and 12.2 ns at 1.62 and 1.98 V, dead time 4.17 % of the period, moving 10.9 %/V
+     - under the 6 % of the row dead_share; over the 5 %/V budget, as at the named corners
+     - none; R6 keeps that budget open, and the supply row is met at every named corner
+   * - ss_rc_low
+     - osc
+     - f27 3.131 MHz
+     - met (1.0 to 4.0 MHz)
+     - none
+   * - ss_rc_low
+     - proof
+     - COUNT 36, pin frequency 2.281 MHz, count error 0.50
+     - met (1 count)
+     - none
+   * - ss_rc_low
+     - iforce
+     - 0.902 and 4.406 MHz with 1 and 5 uA forced, return error 0.006 %, lowest pin -2.0 mV
+     - met (0.6 to 1.0 and 3.0 to 5.0 MHz, 0.1 %, -0.1 V)
+     - none
+   * - ff_rc_high
+     - startup
+     - bias settled after 11.5 and 0 us, first edge after 9.0 and 0 us, for ramps of 1 and 100 us
+     - met (20 and 50 us)
+     - none
+   * - ff_rc_high
+     - bias_tempco
+     - ramp current 1.94 uA at 27 C, chord slope 0.360 %/C
+     - no limit of its own; the frequency slope must reach 0.20 %/C
+     - none
+   * - ff_rc_high
+     - cmp_headroom
+     - tail Vds 0.995 V against Vdsat 0.137 V, a margin of 0.86 V, tail current 2.97 uA
+     - no limit of its own; the margin is positive
+     - none
+   * - ff_rc_high
+     - deadtime
+     - reset width 3.82 and 3.67 ns, comparator delay 12.5 and 12.5 ns at 1.62 and 1.98 V, dead time 2.54 % of the period, moving 6.8 %/V
+     - under the 6 % of the row dead_share; over the 5 %/V budget, as at the named corners
+     - none; R6 keeps that budget open, and the supply row is met at every named corner
+   * - ff_rc_high
+     - osc
+     - f27 1.376 MHz
+     - met (1.0 to 4.0 MHz)
+     - none
+   * - ff_rc_high
+     - proof
+     - COUNT 26, pin frequency 1.657 MHz, count error 0.51
+     - met (1 count)
+     - none
+   * - ff_rc_high
+     - iforce
+     - 0.722 and 3.562 MHz with 1 and 5 uA forced, return error 0.009 %, lowest pin -1.9 mV
+     - met (0.6 to 1.0 and 3.0 to 5.0 MHz, 0.1 %, -0.1 V)
+     - none
+   * - tt_162, tt_198
+     - tempco
+     - slope 0.376 and 0.374 %/C, residual 0.35 and 0.19 C
+     - met (0.20 %/C, 2.0 C)
+     - none
+   * - ss_162, ss_198
+     - tempco
+     - slope 0.356 and 0.354 %/C, residual 0.43 and 0.50 C
+     - met
+     - none
+   * - ff_162, ff_198
+     - tempco
+     - slope 0.406 and 0.406 %/C, residual 1.43 and 1.52 C
+     - met; the stretch goal of 1.0 C is missed
+     - none
+   * - sf_162, sf_198
+     - tempco
+     - slope 0.375 and 0.373 %/C, residual 0.13 and 0.23 C
+     - met
+     - none
+   * - fs_162, fs_198, XN3 at W 0.5
+     - tempco
+     - slope 0.352 and 0.350 %/C, residual 4.58 and 4.57 C. The frequency stopped rising in proportion above 45 C. In ``cross deadtime fs_162`` with ``--at temp=85`` the comparator output never crossed VDD/2 before the one-shot fired, so the measure found no edge.
+     - missed (2.0 C)
+     - XN3 widened from W 0.5 to W 1, L 0.5 kept; fs added as a corner of signoff/thermo.toml with the row residual_fs at 1.62 and 1.98 V
+   * - fs_162, fs_198
+     - tempco
+     - slope 0.384 and 0.382 %/C, residual 1.27 and 1.07 C
+     - met; the stretch goal of 1.0 C is missed
+     - none
+   * - sf_198_rc_high
+     - tempco
+     - slope 0.352 %/C, residual 0.70 C. With the two-strip leak the operating point at 0 C overflowed the leak's body model and signoff voided the run.
+     - met
+     - leak made one strip (Design failures, Leak model overflow at a supply crossing)
+   * - tt, 10 fixed-seed samples
+     - tempco
+     - slope 0.366 to 0.395 %/C, residual 0.16 to 0.33 C after each sample's own two-point trim and the committed curvature
+     - met (0.20 %/C, 2.0 C)
+     - none
+   * - ss, 5 fixed-seed samples
+     - startup
+     - bias settled after 9.8 to 10.7 us and first edge after 7.9 to 8.0 us with the 1 us ramp. With the 100 us ramp both had settled 24 to 32 us before the supply crossed 1.62 V, so both read 0.
+     - met (20 and 50 us)
+     - none
+
+Each crossing row comes from ``cross BENCH CASE``. The mismatch rows come from ``make mismatch``, that is ``signoff sim signoff/thermo.toml tempco --corner tt --samples 10 --schematic`` and ``signoff sim signoff/thermo.toml startup --corner ss --samples 5 --at ramp_us=1,100 --schematic``. Since signoff/thermo.toml now lists the drawn core, these runs and the ones below name ``--schematic``.
+
+The one mend, XN3 at W 1, restores the pull-down that the second stage had before the drawn core resized it. It costs margin at ff, where the residual with the committed curvature rose from 0.90 C to 1.52 C (``sim tempco ff --schematic``), still inside 2.0 C. Every row of signoff/thermo.toml at tt, ss, ff and the new fs corner was run again on the schematic after it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Row (``sim B C --schematic``)
+     - tt
+     - ss
+     - ff
+     - fs
+   * - f27, MHz
+     - 1.997
+     - 1.433
+     - 2.990
+     - 1.997
+   * - slope, %/C
+     - 0.375
+     - 0.356
+     - 0.406
+     - 0.384
+   * - residual, C
+     - 0.27
+     - 0.43
+     - 1.52
+     - 1.27
+   * - supply, %/V
+     - 0.36
+     - 0.50
+     - 0.43
+     - 0.36
+   * - noise, C rms
+     - 0.0121
+     - 0.0103
+     -
+     -
+   * - startup_bias, us, ramp 1 us / 100 us
+     - 10.5 / 0
+     - 9.8 / 0
+     - 10.8 / 0
+     - 11.5 / 0
+   * - startup_edge, us, ramp 1 us / 100 us
+     - 8.0 / 0
+     - 7.9 / 0
+     - 8.3 / 0
+     - 8.9 / 0
+   * - idd, uA
+     - 18.6
+     -
+     -
+     -
+   * - proof, counts
+     - 0.05
+     - 0.39
+     - 0.29
+     - 0.13
+   * - iforce_low and iforce_high, MHz
+     - 0.804, 3.929
+     - 0.717, 3.523
+     - 0.907, 4.424
+     - 0.798, 3.965
+   * - iforce_return, %, and iforce_pin, mV
+     - 0.013, -2.0
+     - 0.008, -2.0
+     - 0.013, -2.0
+     - 0.026, -2.7
+   * - dead_share, %
+     - 3.54
+     - 3.58
+     - 3.41
+     - 3.17
+
+All of them are met. The stretch goal for the residual is missed at ff and fs. The drawn core has not been run with XN3 at W 1.

@@ -3,7 +3,6 @@
 
 import argparse
 import os
-import sys
 
 import klayout.db as db
 
@@ -13,8 +12,7 @@ LAYERS = {
     "via1": (68, 44), "m2": (69, 20), "via2": (69, 44), "m3": (70, 20),
     "via3": (70, 44), "m4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "urpm": (79, 20), "polyres": (66, 13), "boundary": (235, 4),
-    "m1label": (68, 5), "m2label": (69, 5), "m1pin": (68, 16), "m2pin": (69, 16),
+    "urpm": (79, 20), "polyres": (66, 13), "m1label": (68, 5), "m2label": (69, 5),
 }
 
 # design rules used here, in um
@@ -226,7 +224,8 @@ class Band:
 
 
 class Segment:
-    """Bands side by side with one implant, one tap strip above them and, for pfets, one n-well."""
+    """Bands side by side with one implant, tap strips under and over them and, for pfets,
+    one n-well. A band given as (x, band) is placed at that x."""
 
     def __init__(self, x, bands, tap, space=1.2, kind=None, top=False, tapped=(True, True)):
         self.x, self.bands, self.tap, self.space = x, bands, tap, space
@@ -289,7 +288,7 @@ class Row:
 
     def __init__(self, kind, segments):
         self.kind, self.segments = kind, segments
-        self.length = max(b.length for s in segments for b in s.bands if isinstance(b, Band))
+        self.length = max(b.length for s in segments for b in s.bands_only())
 
     def height(self):
         return 2 * (0.1 + TAP_HEIGHT + TAP_GAP + DIFF_EXT) + self.length
@@ -322,24 +321,18 @@ class Channel:
                 self.ys.setdefault(net, []).append(y + self.margin + k * TRACK_PITCH)
         self.spans = {}
 
-    def track(self, net, hint=None):
+    def track(self, net):
         if net not in self.ys:
             raise SystemExit(f"core.py: no track for {net} in the channel at y = {self.y0:.2f}")
-        choices = self.ys[net]
-        if hint is not None:
-            return choices[hint]
-        return choices[0]
+        return self.ys[net][0]
 
     def reach(self, net, y, x):
         span = self.spans.setdefault((net, y), [x, x])
         span[0] = min(span[0], x)
         span[1] = max(span[1], x)
 
-    def draw(self, drawing, extend=None):
+    def draw(self, drawing):
         for (net, y), (x0, x1) in self.spans.items():
-            if extend and net in extend:
-                x0 = min(x0, extend[net][0])
-                x1 = max(x1, extend[net][1])
             drawing.hwire("m2", x0 - 0.16, x1 + 0.16, y, net)
 
 
@@ -445,11 +438,33 @@ class Stack:
 
 
 RESISTORS = {
-    # width: (implant, implant enclosure, slot offsets from the strip's lower edge)
+    # implant layer and its enclosure of the poly across the strips
     "high": ("rpm", 0.2),
     "xhigh": ("urpm", 0.46),
 }
 HEAD = 2.08
+
+
+def head(drawing, end, outward, y, width, net):
+    """Contact head of a poly resistor strip ending at x = end, the strip lying on the side
+    away from `outward`; returns the head's centre and its x span."""
+    inner = end - outward * HEAD
+    a, b = sorted((end - outward * 0.08, inner))
+    for offset in ([0.08] if width < 1 else [0.255, width - 0.445]):
+        drawing.box("licon", a, y + offset, b, y + offset + 0.19)
+    c0, c1 = sorted((end, inner - outward * 0.08))
+    drawing.box("li", c0, y, c1, y + width)
+    rows = max(1, int((width - 0.16 - CONTACT) / MCON_PITCH) + 1)
+    columns = int((c1 - c0 - 0.2 - CONTACT) / MCON_PITCH) + 1
+    mx = (c0 + c1) / 2 - (columns - 1) * MCON_PITCH / 2
+    my = y + width / 2 - (rows - 1) * MCON_PITCH / 2
+    for i in range(columns):
+        for j in range(rows):
+            drawing.box("mcon", mx + i * MCON_PITCH - 0.085, my + j * MCON_PITCH - 0.085,
+                        mx + i * MCON_PITCH + 0.085, my + j * MCON_PITCH + 0.085)
+    drawing.box("m1", mx - 0.145, my - 0.115, mx + (columns - 1) * MCON_PITCH + 0.145,
+                my + (rows - 1) * MCON_PITCH + 0.115, net)
+    return ((c0 + c1) / 2, y + width / 2), sorted((end, inner))
 
 
 def resistor(drawing, kind, x, y, width, length, nets):
@@ -458,27 +473,47 @@ def resistor(drawing, kind, x, y, width, length, nets):
     drawing.box("poly", x, y, x1, y + width)
     drawing.box("npc", x - 0.095, y - 0.095, x1 + 0.095, y + width + 0.095)
     drawing.box("polyres", x + HEAD, y, x1 - HEAD, y + width)
-    slots = [0.08] if width < 1 else [0.255, width - 0.445]
-    heads = []
-    for end, net in zip((x, x1), nets):
-        inner = end + HEAD if end == x else end - HEAD
-        a, b = sorted((end + (0.08 if end == x else -0.08), inner))
-        for offset in slots:
-            drawing.box("licon", a, y + offset, b, y + offset + 0.19)
-        c0, c1 = sorted((end, inner + (0.08 if end == x else -0.08)))
-        drawing.box("li", c0, y, c1, y + width)
-        rows = max(1, int((width - 0.16 - CONTACT) / MCON_PITCH) + 1)
-        columns = int((c1 - c0 - 0.2 - CONTACT) / MCON_PITCH) + 1
-        mx = (c0 + c1) / 2 - (columns - 1) * MCON_PITCH / 2
-        my = y + width / 2 - (rows - 1) * MCON_PITCH / 2
-        for i in range(columns):
-            for j in range(rows):
-                drawing.box("mcon", mx + i * MCON_PITCH - 0.085, my + j * MCON_PITCH - 0.085,
-                            mx + i * MCON_PITCH + 0.085, my + j * MCON_PITCH + 0.085)
-        drawing.box("m1", mx - 0.085 - 0.06, my - 0.085 - 0.03,
-                    mx + (columns - 1) * MCON_PITCH + 0.085 + 0.06,
-                    my + (rows - 1) * MCON_PITCH + 0.085 + 0.03, net)
-        heads.append(((c0 + c1) / 2, y + width / 2))
+    return [head(drawing, end, outward, y, width, net)[0]
+            for end, outward, net in ((x, -1, nets[0]), (x1, 1, nets[1]))]
+
+
+def serpentine(drawing, kind, x, y, width, pitch, lengths, nets):
+    """One poly resistor folded into horizontal strips joined by poly turns, so that it
+    stays one device with no node between its pieces. Strips go upwards from y, the first
+    from x to the right; lengths are the strips' poly lengths. Returns the head centres."""
+    strips, turns = [], []
+    direction = 1
+    start = x
+    for k, length in enumerate(lengths):
+        y0 = y + k * pitch
+        end = start + direction * length
+        strips.append((min(start, end), y0, max(start, end), y0 + width))
+        if k + 1 < len(lengths):
+            turn_x = end - direction * width
+            turns.append((min(turn_x, end), y0, max(turn_x, end), y0 + pitch + width))
+        start = end
+        direction = -direction
+    for box in strips + turns:
+        drawing.box("poly", *box)
+
+    # heads at the two free ends, body marker over the rest
+    heads, cut = [], db.Region()
+    last_y = y + (len(lengths) - 1) * pitch
+    for end, y0, net, outward in ((x, y, nets[0], -1), (start, last_y, nets[1], -direction)):
+        centre_point, (h0, h1) = head(drawing, end, outward, y0, width, net)
+        heads.append(centre_point)
+        cut.insert(db.Box(nm(h0) - 10, nm(y0) - 10, nm(h1), nm(y0 + width) + 10))
+
+    body = db.Region()
+    for box in strips + turns:
+        body.insert(db.Box(*[nm(v) for v in box]))
+    body.merge()
+    drawing.cell.shapes(drawing.index["polyres"]).insert(body - cut)
+    drawing.cell.shapes(drawing.index["npc"]).insert(body.sized(nm(0.095)))
+    implant, enclosure = RESISTORS[kind]
+    x0, y0, x1, y1 = (v * 0.001 for v in (body.bbox().left, body.bbox().bottom, body.bbox().right, body.bbox().top))
+    drawing.box(implant, x0 - 0.2, y0 - enclosure, x1 + 0.2, y1 + enclosure)
+    drawing.box("psdm", x0 - 0.5, y0 - enclosure - 0.3, x1 + 0.5, y1 + enclosure + 0.3)
     return heads
 
 
@@ -498,10 +533,9 @@ def resistor_block(drawing, kind, x, y, width, length, gap, nets):
 def mim(drawing, x, y, width, length, top, bottom):
     """cap_mim_m3_1: metal 3 bottom plate under the capm, metal 4 top plate on via3 columns.
 
-    The top plate is metal 4 stripes, not a full sheet: Magic
-    counts metal 4 over the capm as a second, parasitic capacitor to the bottom plate,
-    about 0.15 fF/um^2, which the capm itself shields in the real structure. The stripes
-    are joined at both ends.
+    The top plate is metal 4 stripes joined at both ends, not a full sheet. Magic adds a
+    parasitic between the plates, about 0.75 fF per um of capm edge on top of the device,
+    and a full sheet made it a tenth larger.
     """
     drawing.box("capm", x, y, x + width, y + length)
     drawing.box("m3", x - 0.2, y - 0.2, x + width + 0.2, y + length + 0.2, bottom)
@@ -522,7 +556,7 @@ class ResistorRow:
     """Bias resistor, four res_high_po strips between two dummies, and the start-up leak."""
 
     HIGH = (1.41, 63.0, 1.2)      # width, length, gap of the bias resistor strips
-    LEAK = (0.35, 85.0, 1.0)      # the leak, 340 um in four strips
+    LEAK = (0.35, 86.0, 0.83)     # the leak: width, strip length and pitch, 340 um as extracted
 
     def __init__(self, high_x, leak_x):
         self.high_x, self.leak_x = high_x, leak_x
@@ -551,17 +585,15 @@ class ResistorRow:
             d.hwire("m1", outside, heads[strip][0][0], heads[strip][0][1], net)
             terminals.append(Terminal(net, outside, heads[strip][0][1], up))
 
-        # start-up leak: VDD at the lowest strip, st at the highest, both at the left
-        width, length, gap = self.LEAK
+        # start-up leak: one device folded four times, VDD at the lowest strip, st at the
+        # highest, both heads at the left
+        width, length, pitch = self.LEAK
         x = self.leak_x
-        heads = resistor_block(d, "xhigh", x, y + 1.0, width, length, gap, [
-            ("VDD", "j1"), ("j2", "j1"), ("j2", "j3"), ("st", "j3")])
-        for lower, upper, side, net in ((0, 1, 1, "j1"), (1, 2, 0, "j2"), (2, 3, 1, "j3")):
-            d.vwire("m1", heads[lower][side][0], heads[lower][side][1], heads[upper][side][1], net)
+        heads = serpentine(d, "xhigh", x, y + 1.0, width, pitch, [length] * 4, ("VDD", "st"))
         outside = x - 0.8
-        for strip, net, up in ((0, "VDD", False), (3, "st", True)):
-            d.hwire("m1", outside, heads[strip][0][0], heads[strip][0][1], net)
-            terminals.append(Terminal(net, outside, heads[strip][0][1], up))
+        for (hx, hy), net, up in zip(heads, ("VDD", "st"), (False, True)):
+            d.hwire("m1", outside, hx, hy, net)
+            terminals.append(Terminal(net, outside, hy, up))
         self.y0, self.y1 = y, y + self.height()
         return terminals
 
@@ -631,7 +663,7 @@ def draw_core(drawing):
     ]
     comparator_n = [
         Band("d1", 2, [(2, "d1", "VSS"), (2, "d2", "VSS")], **down),
-        Band("d2", 0.5, [(0.5, "cmp", "VSS")], pad="right", **down),
+        Band("d2", 0.5, [(1, "cmp", "VSS")], pad="right", **down),
     ]
     comparator_load = [Band("vbp2", 2, [(4, "cmp", "VDD")] * 6, gap=0.8, lvt=True, **down)]
     oneshot_n, oneshot_p = columns([

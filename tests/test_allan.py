@@ -372,7 +372,7 @@ class WholeRun(unittest.TestCase):
 
     def test_false_operating_point_fails(self):
         with open(os.path.join(self.folder, "noise_op.txt"), "a") as text:
-            text.write("node_rl1_v = 3.2000000000e+02\n")
+            text.write("node_st_v = 3.2000000000e+02\n")
         code, figures, _ = run_allan(self.folder)
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})

@@ -14,7 +14,7 @@ op
 let vds_tail = v(VDD) - v(xcmp.tail)
 let vdsat_tail = @m.xcmp.xt1.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 let tail_margin_v = vds_tail - abs(vdsat_tail)
-let i_tail_ua = 5 * @m.xcmp.xt1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
+let i_tail_ua = 10 * @m.xcmp.xt1.msky130_fd_pr__pfet_01v8_lvt[id] * 1e6
 print vds_tail vdsat_tail tail_margin_v
 print i_tail_ua
 .endc

@@ -41,3 +41,27 @@ The first noise run gave 0.020 C rms at tt, within the specification's limit but
 ## Start-up fault read as a crash
 
 The planted fault that ties the start-up off was not caught by the first full run, although the start-up row failed. The start-up measure stopped with an error on a dead bias, so the row gave no value, and a run with no value counts as a crash rather than a failed figure. The measure now gives a bias or an oscillator that never settles the run's whole length after the supply crossing, at least 60 us, and says why on its error output. Broken or too short records still stop it with an error.
+
+## Leak model overflow at a supply crossing
+
+The tempco deck at sf with high R and C and 1.98 V stopped in its operating point at 0 C with `Error: 1.02454e+215, 2 out of range for ^` from the body of the second leak strip, and signoff voided the run (`signoff sim benches/review/crossings.toml tempco --corner sf_198_rc_high --samples 0`). The leak was then two res_xhigh_po strips of 170 um in series. The number in the message is the body's bq2 |V| Efac, which puts 1.6e217 V across the strip, and the end that ran away was the join between the strips, because at DC nothing but the two bodies held it. The kit's body term makes the resistance of a 170 um strip fall to zero at about 1.4 kV across it and turn negative beyond, where its slope conductance fades as 1/V^2. A Newton trial that threw the join past that point never came back, and the squared term overflowed. The deadtime deck had hidden the same failure with `.option noopiter`.
+
+The leak is now one strip of 340 um from VDD to st, with the same resistance. It has no join, and st is the drain of xnsn, whose junction conducts below VSS and breaks down near 11.7 V. No trial can then put more than about 13 V across the strip, while its model turns over at about 2.6 kV. The same run now ends cleanly, and the deadtime deck has lost its option. The strip must also be drawn as one piece, because strips joined on metal would bring the floating join back in the extracted core.
+
+## Dummy fingers kept by LVS
+
+The first LVS run of the drawn core found two nfet_01v8 and six pfet_01v8_lvt devices more in the layout than in the schematic. The dummy fingers at the ends of the nfet pair, the bias PMOS row and the two current-source rows sat under the band's own poly, so their gate was VN, VBP, VBPC or VBP2 while source and drain were tied to the supply, and LVS does not drop such a device. Each dummy now has its own poly, cut from the band and tied to its supply like its diffusion, and the band is contacted in a gap between two of its inner fingers.
+
+## Dead time doubled on the first extraction
+
+The first run of the deadtime bench on the extracted core gave 57.6 ns of dead time at tt, 10.1% of the period, against 25.9 ns on the schematic, and f27 fell from 1.97 to 1.72 MHz (`signoff sim signoff/thermo.toml deadtime --corner tt --samples 0`). The comparator delay had grown from 18.8 to 31.9 ns and the reset width from 6.4 to 24.8 ns. Both are set by bias currents of about 0.5 uA per unit, so every femtofarad of wire on their nodes costs about a nanosecond. The one-shot's timer sources sat at the far end of the second leg's row, which put 11 fF of wire on TD and 12 fF on DN, the comparator output ran 26 fF across the core, and D2 carried 7 fF. Taking the wiring of each node out one at a time in a schematic copy showed D2 as the largest single term, at 7.6 ns for its 7 fF.
+
+The layout now puts the timer sources and the comparator's output load beside the one-shot, stands the one-shot's pfets and nfets in columns across one channel, places the comparator's nfet loads next to its input pair with both drains on the channel's upper tracks, and packs the channel tracks at 0.45 um. That left D2 at about 7 fF, because the loads cannot sit inside the pair's well, so the circuit changed too. The comparator tail has 10 units of the second leg instead of 5, XN3 is W 0.5 L 0.5 with the W/L of XN1 so that its gate loads D2 less, the timer has two source units, and the gates on the reset path are twice their first width. The dead time is now 5.58 to 5.72% of the period at the three corners and the supply current is 19.1 uA at tt.
+
+## Supply sensitivity nearly doubled after extraction
+
+With the first sizing fix, the supply bench on the extracted core gave 0.97 %/V at ss against 0.43 %/V on the schematic (`signoff sim signoff/thermo.toml supply --corner ss --samples 0`). The dead time moved 12% per volt, because the reset path's small gates drove the drawn wires with edges that depend on VDD, and at 6% of the period that alone was 0.7 %/V. Doubling the gates on the reset path and raising the comparator current brought it to 0.72 %/V at ss, and the whole run gives 0.63 to 0.75 %/V.
+
+## Start-up fault no longer caught
+
+Once the core was listed by its layout, the planted start-up fault was no longer caught, because its patch changed only cells/bias.sp and every start-up run now simulates the extracted core. The patch now makes the same slip in the layout script too, and the fault's build redraws the core.
