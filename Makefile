@@ -53,6 +53,7 @@ clean:
 # figures of the documentation, from fresh tempco and start-up runs; a row missed in
 # these runs does not stop the plots, a missing record does
 plots: gds
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) tempco --samples 0 || true
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 || true
 	$(PYTHON) doc/plots.py

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the schematic (transistors with junction areas and estimated wire loads). Runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml``, all on 2026-12-22.
+The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the final design: the drawn core extracted, with the ring (output buffer, IFORCE switch and decoupling) as a schematic, unless a figure says schematic. ``run`` is the whole ``signoff run signoff/thermo.toml`` of one ``.ci/run`` on a clean clone, runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml`` in the same way, all on 2026-12-23. The corners are tt, ss, ff and fs, the last added after a crossing run (Crossings of the corners).
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - serious
      - A reset triggered by a rising comparator edge leaves the switch open whenever RAMP passes VREF without a clean edge (from the operating point, after a VREF dip, on a slow supply ramp), and RAMP parks above VREF.
      - Level-sensitive reset: the switch conducts while the comparator output says RAMP is above VREF and for a minimum width after it. Oscillator benches start RAMP from 0 V.
-     - osc bench: first OSC edge at 0.51 us at tt (sim osc tt). VREF at 0 V for 10 us, then 0.6 V: OSC resumes 0.38 us after VREF returns and runs at 1.952 MHz over the next eight periods (review vref_dip tt). Supply held at 1.2 V for 10 us inside the 100 us ramp at ss: bias and oscillator had both settled 23.5 us before the supply reached 1.62 V, with no parked ramp; the run gives bias_settle_us and first_edge_us of 0 (review startup_hold ss).
+     - osc bench: first OSC edge at 0.53 us at tt (run). VREF at 0 V for 10 us, then 0.6 V: OSC resumes 0.51 us after VREF returns and runs at 1.855 MHz over the next eight periods (review vref_dip tt). Supply held at 1.2 V for 10 us inside the 100 us ramp at ss: bias and oscillator had settled 23.5 and 22.4 us before the supply reached 1.62 V, with no parked ramp, so bias_settle_us and first_edge_us are 0 (review startup_hold ss).
    * - R2
      - serious
      - The start-up figures could pass a dead bias or an oscillator that stalls after a few edges.
      - The bias must end above 50 mV across the resistor, the first edge starts eight good periods, and OSC must toggle to the end. A failed measure never becomes zero.
-     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. A bias or oscillator that never settles is given the run's whole length after the crossing (at least 60 us), with the reason, so it fails both start-up rows and is never read as zero. The fault startup_tied_off (start-up gates wired to VSS) leaves the bias at 0.04 uV across the resistor, and bias_settle_us becomes 85 and 95 us for the two ramps at tt (measure.py on a patched copy's sim startup tt).
+     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. A bias or oscillator that never settles is given the run's whole length after the crossing (at least 60 us), with the reason, so it fails both start-up rows and is never read as zero. The fault startup_tied_off (start-up gates wired to VSS in the netlist and in the layout) gives bias_settle_us of 85 to 103 us at every corner and ramp, and the row fails (run, faults).
    * - R3
      - serious
      - The first count after reset is one or two short, because the OSC domain's reset synchroniser still holds the gate synchroniser for the first OSC edges.
      - The first window opens only after the OSC domain has come out of reset. In the counter this is done by the probe handshake that precedes every window, whose acknowledge cannot rise before that release.
-     - Logic testbench: reset released at 16 phases of one OSC period at 1 MHz and 5 MHz, first COUNT within one count (sim logic: 0 failures). Proof reads the first DONE: count_error 0.39, 0.10 and 0.03 at tt, ss and ff (sim proof).
+     - Logic testbench: reset released at 16 phases of one OSC period at 1 MHz and 5 MHz, first COUNT within one count (sim logic: 0 failures). Proof reads the first DONE: count_error 0.33, 0.27, 0.50 and 0.10 at tt, ss, ff and fs (run).
    * - R4
      - serious
      - ERR misses a silent oscillator, in the short window because the gate falls before the timeout, and an oscillator that stops mid-window leaves DONE and ERR low.
@@ -39,32 +39,32 @@ First review
      - serious
      - A tester current left on at IFORCE after TEST_IFORCE falls pulls the pin below ground, and the switch's NMOS then draws current from the bias diode node.
      - A shunt NMOS holds the pin side of the switch at VSS while TEST_IFORCE is low.
-     - iforce bench, 5 uA left on when TEST_IFORCE falls at 20 us: lowest pin voltage -2.0 mV, frequency 40 us later within 0.014% of normal mode at tt (sim iforce tt). Rows iforce_pin and iforce_return hold it at every corner.
+     - iforce bench, 5 uA left on when TEST_IFORCE falls at 20 us: lowest pin voltage -2.0 mV, frequency 40 us later within 0.042% of normal mode at tt (run). Rows iforce_pin and iforce_return hold it at every corner.
    * - R6
      - serious
      - The comparator delay, set by its first-stage time constant, makes the dead time about 5.5% of the period, and a delay that moves with VDD alone breaks the supply row.
      - Dead time budgeted at 6% of the period and at less than 5 %/V. Every delay is set by a bias current.
-     - deadtime bench, 2.5 uA forced, 27 C: dead time 25.9, 28.9 and 22.8 ns, that is 5.02, 5.01 and 4.96% of the period at tt, ss and ff (row dead_share, sim deadtime). It moves 5.6, 5.4 and 3.2 %/V from 1.62 to 1.98 V, still over the budget of 5 %/V at tt and ss, and stays open. The bench resolves the dead time to about 0.1 ns, so these figures are good to about 1 %/V. The movement costs the frequency under 0.3 %/V, and the supply row is met at every corner (R7).
+     - deadtime bench, 2.5 uA forced, 27 C: dead time 29.6, 33.0, 26.2 and 28.9 ns, that is 5.45, 5.45, 5.38 and 5.27% of the period at tt, ss, ff and fs (row dead_share, run). On the schematic it was 3.2 to 3.6% (Crossings of the corners); the drawn wires added the rest (Design failures, Dead time doubled on the first extraction). It moves 10.0, 7.7, 7.9 and 9.6 %/V from 1.62 to 1.98 V, over the budget of 5 %/V, and the budget stays open. The bench resolves the dead time to about 0.1 ns, so these figures are good to about 1 %/V. The movement costs the frequency about 0.5 %/V, and the supply row is met at every corner (R7).
    * - R7
      - serious
      - Two terms that grow with VDD were missing from the supply budget: a trigger edge slewed to VDD/2 by a bias-current load, and the reset switch's charge injection.
      - The trigger edge is pulled by an NMOS, the one-shot is timed by a current-starved stage, and the switch has a half-size dummy.
-     - supply bench at 27 C: 0.40, 0.56 and 0.42 %/V at tt, ss and ff (sim supply), against the limit of 1 %/V. Comparator delay 18.8 and 18.7 ns and reset width 6.4 and 6.3 ns at 1.62 and 1.98 V at tt, and 17.0 and 16.8 ns, 5.7 and 5.6 ns at ff (sim deadtime).
+     - supply bench at 27 C: 0.67, 0.74, 0.79 and 0.68 %/V at tt, ss, ff and fs (run), against the limit of 1 %/V. Comparator delay 21.7 and 21.6 ns and reset width 8.5 and 8.1 ns at 1.62 and 1.98 V at tt, and 19.6 and 19.5 ns, 7.7 and 7.4 ns at ff (run, deadtime).
    * - R8
      - serious
      - The comparator's second stage on VBP would switch between saturation and triode every period and kick VBP by a large fraction of its current.
      - A second bias leg through an NMOS mirror biases the comparator and the one-shot. VBP and VBPC are decoupled to VDD by MIM. Bias settling is judged on per-period means.
-     - osc bench: VBP ripple 4.1, 2.3 and 6.1 mV at tt, ss and ff, resistor-voltage ripple at most 0.004% peak to peak (sim osc). Per-period means of the resistor voltage over the last 5 us of the start-up run vary by less than 1e-5% (sim startup).
+     - osc bench: VBP ripple 5.6, 4.6, 8.7 and 4.7 mV at tt, ss, ff and fs (run). The resistor voltage ripples by 0.22 to 0.26% peak to peak on the extracted core against 0.004% on the schematic (``sim osc tt --schematic``), through the drawn wires' coupling to VN and the narrow string. Per-period means of the resistor voltage over the last 5 us of the start-up run vary by at most 1.0e-4% (run, startup).
    * - R9
      - serious
      - The kit's mobility exponent UTE changes from bin to bin, and a pair built from two sizes loses most of its slope.
      - Both sides of the pair are one repeated unit, nfet_01v8 W 7.5 um L 15 um (UTE -1.81 in its bin), three in series on each string, one string on the narrow side and four on the wide side. c is taken from the simulated typical corner.
-     - Ramp current from -40 to 85 C at tt: 1.884 to 3.098 uA, 2.536 uA at 27 C, chord slope 0.383 %/C (review bias_tempco tt). cells/bias.sp shows the one W and L on all 15 pair instances.
+     - Ramp current from -40 to 85 C at tt, bias and mirror on the schematic: 1.884 to 3.098 uA, 2.536 uA at 27 C, chord slope 0.383 %/C (review bias_tempco tt). cells/bias.sp shows the one W and L on all 15 pair instances, and the drawn pair row has 15 units of that size (LVS of core).
    * - R10
      - minor
      - The flicker allocation was too small for the kit's noise parameters.
      - At least 150 um^2 for each device of the pair and of the bias PMOS (pair strings 337 um^2, PMOS 162 um^2).
-     - noise bench prints each device's share: at tt the comparator's NMOS mirror load (xcmp.xn2 26.9%, xcmp.xn1 25.7% of sigma_y squared), the bias PMOS xbias.xpa 14.9%, the narrow string's first unit xbias.xn1a 11.1%, xbias.xpb 6.5%, and each poly resistor segment under 0.1% (sim noise tt). The total is 0.0126 C rms at tt and 0.0107 C rms at ss. After a first cut with a 1 um^2 mirror load, which gave 80% of the noise and 0.020 C, the load was enlarged to 4 um^2.
+     - noise bench prints each device's share: at tt the comparator's NMOS mirror load (xcmp.xn2 25.6%, xcmp.xn1 24.4% of sigma_y squared), the bias PMOS xbias.xpa 15.9%, the narrow string's first unit xbias.xn1a 11.8%, xbias.xpb 6.9%, and each poly resistor segment 0.24% (run; the .noise analyses on schematic blocks, the local slope on the extracted core). The total is 0.0121 C rms at tt and 0.0103 C rms at ss. After a first cut with a 1 um^2 mirror load, which gave 80% of the noise and 0.020 C, the load was enlarged to 4 um^2.
    * - R11
      - minor
      - Quantization was taken as 1/sqrt(12) count instead of 0.41 count with random start and end phases.
@@ -74,7 +74,7 @@ First review
      - minor
      - A comparator tail on VBP left 70 mV of headroom at ss, -40 C, 1.62 V.
      - Tails from the second leg, input pair body tied to its source.
-     - Comparator at its balance point (both inputs at 0.6 V) at ss, -40 C, 1.62 V: tail Vds 0.346 V against Vdsat 0.068 V, a margin of 0.28 V (review cmp_headroom ss, with --schematic).
+     - Comparator at its balance point (both inputs at 0.6 V) at ss, -40 C, 1.62 V, with the ten-unit tail of 2.69 uA: tail Vds 0.310 V against Vdsat 0.068 V, a margin of 0.24 V (review cmp_headroom ss, with --schematic, which device parameters need).
 
 Second review
 -------------
@@ -372,8 +372,18 @@ Each block got its shortest bench that exercises it:
      - bias settled after 9.8 to 10.7 us and first edge after 7.9 to 8.0 us with the 1 us ramp. With the 100 us ramp both had settled 24 to 32 us before the supply crossed 1.62 V, so both read 0.
      - met (20 and 50 us)
      - none
+   * - tt, 10 fixed-seed samples, extracted core
+     - tempco
+     - slope 0.365 to 0.377 %/C, residual 0.10 to 0.14 C with the curvature refitted on the extracted tt run
+     - met (0.20 %/C, 2.0 C)
+     - none
+   * - ss, 5 fixed-seed samples, extracted core
+     - startup
+     - bias settled after 8.7 to 9.8 us and first edge after 6.5 to 6.7 us with the 1 us ramp. With the 100 us ramp both had settled 23 to 32 us before the supply crossed 1.62 V, so both read 0.
+     - met (20 and 50 us)
+     - none
 
-Each crossing row comes from ``cross BENCH CASE``. The mismatch rows come from ``make mismatch``, that is ``signoff sim signoff/thermo.toml tempco --corner tt --samples 10 --schematic`` and ``signoff sim signoff/thermo.toml startup --corner ss --samples 5 --at ramp_us=1,100 --schematic``. Since signoff/thermo.toml now lists the drawn core, these runs and the ones below name ``--schematic``.
+Each crossing row comes from ``cross BENCH CASE``. The schematic mismatch rows come from ``signoff sim signoff/thermo.toml tempco --corner tt --samples 10 --schematic`` and ``signoff sim signoff/thermo.toml startup --corner ss --samples 5 --at ramp_us=1,100 --schematic``, run on 2026-12-22 with the committed curvature of that day (c = 1.21812e-4). The rows on the extracted core come from ``make mismatch``, the same two commands without ``--schematic``, on 2026-12-23 with the final core and c = 8.15944e-5.
 
 The one mend, XN3 at W 1, restores the pull-down that the second stage had before the drawn core resized it. It costs margin at ff, where the residual with the committed curvature rose from 0.90 C to 1.52 C (``sim tempco ff --schematic``), still inside 2.0 C. Every row of signoff/thermo.toml at tt, ss, ff and the new fs corner was run again on the schematic after it:
 
@@ -447,4 +457,44 @@ The one mend, XN3 at W 1, restores the pull-down that the second stage had befor
      - 3.41
      - 3.17
 
-All of them are met. The stretch goal for the residual is missed at ff and fs. The drawn core has not been run with XN3 at W 1.
+All of them are met. The stretch goal for the residual is missed at ff and fs. The same rows on the drawn core, with XN3 at W 1 and the curvature refitted on the extracted tt run, are in the README's results (run, 2026-12-23).
+
+Third round
+-----------
+
+A third reading covered the drawn core, the two configurations, the model and the logic. T3 and T4 concern the model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - T1
+     - serious
+     - signoff builds a listed cell's schematic only from its own files, other listed cells and the kit. cells/core.sp calls bias, mirror and osc without including them, so extraction and LVS of core would stop at the missing subcircuits.
+     - core has a cell entry in signoff/thermo.toml and signoff/core.toml whose schematic lists core.sp, bias.sp, mirror.sp, osc.sp, comparator.sp and oneshot.sp.
+     - ``signoff extract signoff/thermo.toml core`` and ``signoff extract signoff/core.toml core`` both write build/extracted/core.spice (111 devices, dummies and fingers counted one by one, and 261 wiring capacitors). ``signoff run signoff/core.toml`` in the CI run: 93 devices and 6 ports match.
+   * - T2
+     - serious
+     - The extracted core is flat and signoff renames a probe only from the extracted cell's instance at the top of the deck, so probes through an outer instance find nothing. Under a layout fault only the top cell's labels survive, and ramp was not labelled.
+     - Every bench instantiates xcore beside xring (output buffer, IFORCE switch, decoupling), cells/thermo.sp is core plus ring, probes are written from xcore, and ramp and xbias_vr are labelled in the core's top cell.
+     - osc bench at tt prints vres_ripple_pct with no missing vector on the extraction (0.243%, ``sim osc tt``) and on the schematic (0.0040%, ``sim osc tt --schematic``). The layout fault short_resistor_strips fails the row f27_core at ff with 8.53 MHz, a failed row and not a crash (``signoff run signoff/core.toml`` in the CI run).
+   * - T3
+     - serious
+     - The model bench had no source for its noise, because the Allan deviation exists only in the noise bench's folder, which is never run at ff.
+     - The model bench runs the noise deck's .noise analyses and oscillator runs itself and applies benches/allan.py to its own folder.
+     - Not built yet: the model and its bench stand in the pending list (model, model_f27, noise_total).
+   * - T4
+     - serious
+     - A fixed dead time bows the model against the circuit, whose dead time scales as 1/I, by about 0.75 C after trim at tt.
+     - The dead time is a charge, f = I / (C VREF + Q_dead), fitted from block runs at three temperatures, and a project row compares the model's chord slope with the transistor oscillator.
+     - Not built yet: the model and its row stand in the pending list.
+   * - T5
+     - minor
+     - The CI table left out several benches, the faults and the serial DRC, LVS and extraction, and the stock flow was to run twice.
+     - The flow runs once, inside its bench, and CI is timed again on the extracted core.
+     - One ``.ci/run`` on a clean clone with an empty HOME, with the fs corner and every transistor row on the extracted core: 1,001 s (16.7 minutes) on 8 cores, recorded in the README. No bench was shortened. The flow is not built yet.

@@ -25,11 +25,11 @@ crossings: cosim
 	done; \
 	if [ -n "$$failed" ]; then echo "crossings failed or missed a row:$$failed"; exit 1; fi
 
-# fixed-seed mismatch on the schematic of the project's own configuration
-mismatch: cosim
+# fixed-seed mismatch on the extracted core, through the project's own configuration
+mismatch: cosim gds
 	@failed=""; \
-	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 10 --schematic -j $(REVIEW_JOBS) \
+	$(SIGNOFF) sim $(CONFIG) tempco --corner tt --samples 10 -j $(REVIEW_JOBS) \
 	  --out $(REVIEW_OUT)/tempco-tt-mismatch || failed="$$failed tempco"; \
-	$(SIGNOFF) sim $(CONFIG) startup --corner ss --samples 5 --at ramp_us=1,100 --schematic -j $(REVIEW_JOBS) \
+	$(SIGNOFF) sim $(CONFIG) startup --corner ss --samples 5 --at ramp_us=1,100 -j $(REVIEW_JOBS) \
 	  --out $(REVIEW_OUT)/startup-ss-mismatch || failed="$$failed startup"; \
 	if [ -n "$$failed" ]; then echo "mismatch failed or missed a row:$$failed"; exit 1; fi

@@ -48,6 +48,10 @@ The tempco deck at sf with high R and C and 1.98 V stopped in its operating poin
 
 The leak is now one strip of 340 um from VDD to st, with the same resistance. It has no join, and st is the drain of xnsn, whose junction conducts below VSS and breaks down near 11.7 V. No trial can then put more than about 13 V across the strip, while its model turns over at about 2.6 kV. The same run now ends cleanly, and the deadtime deck has lost its option. The strip must also be drawn as one piece, because strips joined on metal would bring the floating join back in the extracted core.
 
+## Residual of 4.6 C at fs
+
+With XN3 at W 0.5 L 0.5, the tempco bench at fs gave a residual of 4.58 and 4.57 C at 1.62 and 1.98 V, against the limit of 2.0 C (`signoff sim benches/review/crossings.toml tempco --corner fs_162 --samples 0`, on the schematic). Fast pfets against slow nfets make the comparator's load strong and XN3 weak, and when hot the second stage lost to its load. The output fell only part way before the one-shot fired, so the dead time rose with temperature instead of following 1/I, and the frequency stopped rising in proportion above 45 C. XN3 is back at W 1 L 0.5, twice the W/L of XN1, and the residual at fs is 1.27 and 1.07 C on the schematic and 0.54 and 0.47 C on the extracted core. signoff/thermo.toml now runs every row at fs as well, with the row residual_fs at both ends of the supply.
+
 ## Dummy fingers kept by LVS
 
 The first LVS run of the drawn core found two nfet_01v8 and six pfet_01v8_lvt devices more in the layout than in the schematic. The dummy fingers at the ends of the nfet pair, the bias PMOS row and the two current-source rows sat under the band's own poly, so their gate was VN, VBP, VBPC or VBP2 while source and drain were tied to the supply, and LVS does not drop such a device. Each dummy now has its own poly, cut from the band and tied to its supply like its diffusion, and the band is contacted in a gap between two of its inner fingers.
@@ -56,11 +60,11 @@ The first LVS run of the drawn core found two nfet_01v8 and six pfet_01v8_lvt de
 
 The first run of the deadtime bench on the extracted core gave 57.6 ns of dead time at tt, 10.1% of the period, against 25.9 ns on the schematic, and f27 fell from 1.97 to 1.72 MHz (`signoff sim signoff/thermo.toml deadtime --corner tt --samples 0`). The comparator delay had grown from 18.8 to 31.9 ns and the reset width from 6.4 to 24.8 ns. Both are set by bias currents of about 0.5 uA per unit, so every femtofarad of wire on their nodes costs about a nanosecond. The one-shot's timer sources sat at the far end of the second leg's row, which put 11 fF of wire on TD and 12 fF on DN, the comparator output ran 26 fF across the core, and D2 carried 7 fF. Taking the wiring of each node out one at a time in a schematic copy showed D2 as the largest single term, at 7.6 ns for its 7 fF.
 
-The layout now puts the timer sources and the comparator's output load beside the one-shot, stands the one-shot's pfets and nfets in columns across one channel, places the comparator's nfet loads next to its input pair with both drains on the channel's upper tracks, and packs the channel tracks at 0.45 um. That left D2 at about 7 fF, because the loads cannot sit inside the pair's well, so the circuit changed too. The comparator tail has 10 units of the second leg instead of 5, XN3 is W 0.5 L 0.5 with the W/L of XN1 so that its gate loads D2 less, the timer has two source units, and the gates on the reset path are twice their first width. The dead time is now 5.58 to 5.72% of the period at the three corners and the supply current is 19.1 uA at tt.
+The layout now puts the timer sources and the comparator's output load beside the one-shot, stands the one-shot's pfets and nfets in columns across one channel, places the comparator's nfet loads next to its input pair with both drains on the channel's upper tracks, and packs the channel tracks at 0.45 um. That left D2 at about 7 fF, because the loads cannot sit inside the pair's well, so the circuit changed too. The comparator tail has 10 units of the second leg instead of 5, the timer has two source units, and the gates on the reset path are twice their first width. XN3 went to W 0.5 L 0.5 for a smaller gate on D2 and came back to W 1 after the crossing run at fs showed its second stage losing to the load when hot (Design review, Crossings of the corners). In the CI run of 2026-12-23 the dead time is 5.27 to 5.45% of the period at tt, ss, ff and fs, and the supply current is 19.0 uA at tt.
 
 ## Supply sensitivity nearly doubled after extraction
 
-With the first sizing fix, the supply bench on the extracted core gave 0.97 %/V at ss against 0.43 %/V on the schematic (`signoff sim signoff/thermo.toml supply --corner ss --samples 0`). The dead time moved 12% per volt, because the reset path's small gates drove the drawn wires with edges that depend on VDD, and at 6% of the period that alone was 0.7 %/V. Doubling the gates on the reset path and raising the comparator current brought it to 0.72 %/V at ss, and the whole run gives 0.63 to 0.75 %/V.
+With the first sizing fix, the supply bench on the extracted core gave 0.97 %/V at ss against 0.43 %/V on the schematic (`signoff sim signoff/thermo.toml supply --corner ss --samples 0`). The dead time moved 12% per volt, because the reset path's small gates drove the drawn wires with edges that depend on VDD, and at 6% of the period that alone was 0.7 %/V. Doubling the gates on the reset path and raising the comparator current brought it to 0.72 %/V at ss, and the CI run of 2026-12-23 gives 0.67 to 0.79 %/V at tt, ss, ff and fs.
 
 ## Start-up fault no longer caught
 
