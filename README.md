@@ -18,7 +18,7 @@ The circuits are hand-written SPICE subcircuits in cells/, one block a file, wit
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of the project on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`. Every transistor row of the macro runs on the extracted core with the ring as a schematic, and signoff labels such a run "schematic" because part of its netlist is one. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C), which the project added after a crossing run; rows marked 27 C set that temperature at each corner's process and supply.
+The figures below come from one `.ci/run` on a clean clone of the project on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`. Every transistor row of the macro runs on the extracted core with the ring as a schematic. signoff's tables mark these rows "schematic", and each run's cells.spice holds the core as extracted by Magic beside the ring's schematic. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C), which the project added after a crossing run; rows marked 27 C set that temperature at each corner's process and supply.
 
 | Row | Limit | tt | ss | ff | fs | Source | Status |
 |---|---|---|---|---|---|---|---|
