@@ -43,6 +43,7 @@ review: cosim gds
 	$(SIGNOFF) sim benches/review/review.toml bias_tempco --corner tt --samples 0
 	$(SIGNOFF) sim benches/review/review.toml vref_dip --corner tt --samples 0
 	$(SIGNOFF) sim benches/review/review.toml startup_hold --corner ss --samples 0
+	$(SIGNOFF) sim benches/review/review.toml cmp_headroom --corner ss --samples 0 --schematic
 	$(SIGNOFF) sim $(CONFIG) deadtime --corner tt --samples 0
 	$(SIGNOFF) sim $(CONFIG) deadtime --corner ss --samples 0
 	$(SIGNOFF) sim $(CONFIG) iforce --corner tt --samples 0

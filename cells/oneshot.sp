@@ -14,8 +14,9 @@ XH2N RSTB RST HY VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 
 XH3N HY RUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drivers: RST carries the 4 um switch and the dummy's inverter
-* The gates on the reset path are twice their first size, because the drawn wires
-* load them and their delay moved the dead time with VDD
+* XI1P, XH1P, XH1N, XH3P, XR1, XC1N, XE1P and XE2N are two to two and a half times their
+* first width, because the drawn wires load the reset path and its delay moved the dead
+* time with VDD
 XR1P RST RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XR1N RST RSTB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XO1P OSC RSTB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

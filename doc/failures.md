@@ -60,7 +60,7 @@ The first LVS run of the drawn core found two nfet_01v8 and six pfet_01v8_lvt de
 
 The first run of the deadtime bench on the extracted core gave 57.6 ns of dead time at tt, 10.1% of the period, against 25.9 ns on the schematic, and f27 fell from 1.97 to 1.72 MHz (`signoff sim signoff/thermo.toml deadtime --corner tt --samples 0`). The comparator delay had grown from 18.8 to 31.9 ns and the reset width from 6.4 to 24.8 ns. Both are set by bias currents of about 0.5 uA per unit, so every femtofarad of wire on their nodes costs about a nanosecond. The one-shot's timer sources sat at the far end of the second leg's row, which put 11 fF of wire on TD and 12 fF on DN, the comparator output ran 26 fF across the core, and D2 carried 7 fF. Taking the wiring of each node out one at a time in a schematic copy showed D2 as the largest single term, at 7.6 ns for its 7 fF.
 
-The layout now puts the timer sources and the comparator's output load beside the one-shot, stands the one-shot's pfets and nfets in columns across one channel, places the comparator's nfet loads next to its input pair with both drains on the channel's upper tracks, and packs the channel tracks at 0.45 um. That left D2 at about 7 fF, because the loads cannot sit inside the pair's well, so the circuit changed too. The comparator tail has 10 units of the second leg instead of 5, the timer has two source units, and the gates on the reset path are twice their first width. XN3 went to W 0.5 L 0.5 for a smaller gate on D2 and came back to W 1 after the crossing run at fs showed its second stage losing to the load when hot (Design review, Crossings of the corners). In the CI run of 2026-12-23 the dead time is 5.27 to 5.45% of the period at tt, ss, ff and fs, and the supply current is 19.0 uA at tt.
+The layout now puts the timer sources and the comparator's output load beside the one-shot, stands the one-shot's pfets and nfets in columns across one channel, places the comparator's nfet loads next to its input pair with both drains on the channel's upper tracks, and packs the channel tracks at 0.45 um. That left D2 at about 7 fF, because the loads cannot sit inside the pair's well, so the circuit changed too. The comparator tail has 10 units of the second leg instead of 5, the timer has two source units, and the gates on the reset path are two to two and a half times their first width. XN3 went to W 0.5 L 0.5 for a smaller gate on D2 and came back to W 1 after the crossing run at fs showed its second stage losing to the load when hot (Design review, Crossings of the corners). In the CI run of 2026-12-23 the dead time is 5.27 to 5.45% of the period at tt, ss, ff and fs, and the supply current is 19.0 uA at tt.
 
 ## Supply sensitivity nearly doubled after extraction
 
