@@ -1,27 +1,10 @@
 * current: mean supply current over whole periods, normal mode, test pins low
 
-* supply, reference and test pins through their source impedances
+* supply and IFORCE test pin, then the rest of the macro at its pins
 vsup vsup 0 {vdd}
-rsup vsup vsl 2
-lsup vsl VDD 1n
-vvref vrs 0 {vref}
-rvref vrs VREF 1k
 vtif tifs 0 0
-rtif tifs TEST_IFORCE 1k
-vtosc toscs 0 0
-rtosc toscs TEST_OSC 1k
-iforce IFORCE 0 0
-rforce IFORCE 0 100Meg
-
-* ring around the core, the level above outbuf
-.include $ROOT/cells/ring.sp
-
-xcore VDD 0 VREF TEST_IFORCE vbp OSC core
-xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
-
-* loads: the logic's OSC input and the pad
-cosc OSC 0 10f
-cpad OSC_OUT 0 100f
+.param test_osc=0 iforce_a=0
+.include $ROOT/benches/macro.inc
 
 * start the ramp from 0 V, not from the comparator's balance point
 .ic v(xcore.ramp)=0

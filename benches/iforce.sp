@@ -1,28 +1,11 @@
 * iforce: frequency with the tester's current, and the return to normal mode
 
-* supply, reference and test pins through their source impedances
+* supply and IFORCE test pin, then the rest of the macro at its pins
 vsup vsup 0 {vdd}
-rsup vsup vsl 2
-lsup vsl VDD 1n
-vvref vrs 0 {vref}
-rvref vrs VREF 1k
-* TEST_IFORCE high for 20 us, then low with the tester's current left on
 vtif tifs 0 pwl(0 {vdd} 20u {vdd} 20.001u 0)
-rtif tifs TEST_IFORCE 1k
-vtosc toscs 0 0
-rtosc toscs TEST_OSC 1k
-iforce IFORCE 0 {iforce_ua * 1u}
-rforce IFORCE 0 100Meg
-
-* ring around the core, the level above outbuf
-.include $ROOT/cells/ring.sp
-
-xcore VDD 0 VREF TEST_IFORCE vbp OSC core
-xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
-
-* loads: the logic's OSC input and the pad
-cosc OSC 0 10f
-cpad OSC_OUT 0 100f
+.param test_osc=0 iforce_a={iforce_ua * 1u}
+.include $ROOT/benches/macro.inc
+* TEST_IFORCE high for 20 us, then low with the tester's current left on
 
 .ic v(xcore.ramp)=0
 .save v(osc) v(iforce)

@@ -1,17 +1,10 @@
 * proof: whole macro with the counter in d_cosim, short window, first conversion after reset
 
-* supply, reference and pins through their source impedances
+* supply and IFORCE test pin, then the rest of the macro at its pins
 vsup vsup 0 {vdd}
-rsup vsup vsl 2
-lsup vsl VDD 1n
-vvref vrs 0 {vref}
-rvref vrs VREF 1k
 vtif tifs 0 0
-rtif tifs TEST_IFORCE 1k
-vtosc toscs 0 {vdd}
-rtosc toscs TEST_OSC 1k
-iforce IFORCE 0 0
-rforce IFORCE 0 100Meg
+.param test_osc={vdd} iforce_a=0
+.include $ROOT/benches/macro.inc
 
 * 16 MHz reference through 50 ohm with 1 ns edges
 vclk clks 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
@@ -25,16 +18,6 @@ vstart starts 0 {vdd}
 rstart starts START 1k
 vshort shorts 0 {vdd}
 rshort shorts TEST_SHORT 1k
-
-* ring around the core, the level above outbuf
-.include $ROOT/cells/ring.sp
-
-xcore VDD 0 VREF TEST_IFORCE vbp OSC core
-xring VDD 0 VREF IFORCE TEST_IFORCE TEST_OSC OSC OSC_OUT vbp ring
-
-* loads: the logic's OSC input and the pad
-cosc OSC 0 10f
-cpad OSC_OUT 0 100f
 
 * counter, through bridges with explicit delays; GATE is brought out for timing only
 * One threshold and no unknown band: Icarus takes 0 to X to 1 as two rising edges, which
