@@ -5,7 +5,8 @@
 // counts while its copy is high, and the copy comes back as the acknowledge through two
 // more flops, so both ends of the window see the same delay. Every window is preceded by
 // a short probe handshake, and a phase that times out ends the conversion with DONE,
-// ERR and COUNT = 0.
+// ERR and COUNT = 0. While the window is acknowledged, a rate watchdog ends it the same
+// way when the count stops advancing, which catches an outage that the handshake misses.
 module thermo_counter (
     input  logic        CLK,
     input  logic        RST_N,
@@ -32,19 +33,22 @@ module thermo_counter (
     if (!RST_N) {osc_reset_meta, osc_reset_n} <= 2'b00;
     else {osc_reset_meta, osc_reset_n} <= {1'b1, osc_reset_meta};
 
-  // Gate copy and cycle counter
+  // Gate copy, cycle counter and progress toggle
   logic gate;
   logic gate_meta, gate_copy;
   logic [15:0] osc_count;
+  logic osc_toggle;
 
   always_ff @(posedge OSC or negedge osc_reset_n)
     if (!osc_reset_n) begin
       {gate_meta, gate_copy} <= 2'b00;
       osc_count <= '0;
+      osc_toggle <= 1'b0;
     end else begin
       {gate_meta, gate_copy} <= {gate, gate_meta};
       if (gate_meta && !gate_copy) osc_count <= '0;
       else if (gate_copy) osc_count <= osc_count + 16'd1;
+      if (gate_copy) osc_toggle <= ~osc_toggle;
     end
 
   // CLK domain reset
@@ -54,12 +58,20 @@ module thermo_counter (
     if (!RST_N) {clk_reset_meta, clk_reset_n} <= 2'b00;
     else {clk_reset_meta, clk_reset_n} <= {1'b1, clk_reset_meta};
 
-  // Acknowledge into the CLK domain
+  // Acknowledge and progress into the CLK domain
   logic ack_meta, ack;
+  logic toggle_meta, toggle_sync, toggle_last;
 
   always_ff @(posedge CLK or negedge clk_reset_n)
-    if (!clk_reset_n) {ack_meta, ack} <= 2'b00;
-    else {ack_meta, ack} <= {gate_copy, ack_meta};
+    if (!clk_reset_n) begin
+      {ack_meta, ack} <= 2'b00;
+      {toggle_meta, toggle_sync, toggle_last} <= 3'b000;
+    end else begin
+      {ack_meta, ack} <= {gate_copy, ack_meta};
+      {toggle_meta, toggle_sync, toggle_last} <= {osc_toggle, toggle_meta, toggle_sync};
+    end
+
+  wire progress = toggle_sync != toggle_last;
 
   // Window sequencer
   phase_t phase;
@@ -71,6 +83,19 @@ module thermo_counter (
   wire [10:0] phase_last = TEST_SHORT ? 11'd255 : 11'd1023;
   wire [15:0] window_last = TEST_SHORT ? 16'd255 : 16'd65535;
   wire timed_out = phase_timer == phase_last;
+
+  // Rate watchdog, armed from the window acknowledge's rise until its fall is seen
+  // 30 cycles (1.875 us): 0.6 MHz gives gaps of up to 28 and a 2 us outage at least 31.
+  localparam logic [4:0] STALL_CYCLES = 5'd30;
+  logic [4:0] idle_cycles;
+
+  wire watched = (phase == WINDOW && ack_seen) || phase == WINDOW_FALL;
+  wire stalled = watched && idle_cycles == STALL_CYCLES;
+
+  always_ff @(posedge CLK or negedge clk_reset_n)
+    if (!clk_reset_n) idle_cycles <= 5'd1;
+    else if (!watched || progress) idle_cycles <= 5'd1;
+    else idle_cycles <= idle_cycles + 5'd1;
 
   always_ff @(posedge CLK or negedge clk_reset_n)
     if (!clk_reset_n) begin
@@ -136,8 +161,8 @@ module thermo_counter (
         WINDOW: begin
           window_timer <= window_timer + 16'd1;
           if (ack) ack_seen <= 1'b1;
-          if (!ack_seen && !ack &&
-              (timed_out || {1'b0, phase_timer} == edge_limit || window_timer == window_last)) begin
+          if (stalled || (!ack_seen && !ack &&
+              (timed_out || {1'b0, phase_timer} == edge_limit || window_timer == window_last))) begin
             phase <= IDLE;
             gate <= 1'b0;
             phase_timer <= '0;
@@ -154,13 +179,13 @@ module thermo_counter (
         // osc_count has been still since the copy fell, so it is read here without a
         // synchroniser. The path from osc_count to COUNT is a false path.
         WINDOW_FALL:
-          if (!ack) begin
+          if (!ack && !stalled) begin
             phase <= IDLE;
             phase_timer <= '0;
             COUNT <= osc_count;
             ERR <= 1'b0;
             DONE <= 1'b1;
-          end else if (timed_out || {1'b0, phase_timer} == edge_limit) begin
+          end else if (stalled || timed_out || {1'b0, phase_timer} == edge_limit) begin
             phase <= IDLE;
             phase_timer <= '0;
             COUNT <= '0;

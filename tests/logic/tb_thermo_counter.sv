@@ -5,7 +5,7 @@ module tb_thermo_counter;
 
   localparam real CLK_PERIOD = 62.5;
   localparam real OSC_WIDTH = 6.0;
-  localparam real SIM_LIMIT = 120.0e6;
+  localparam real SIM_LIMIT = 200.0e6;
 
   logic CLK = 1'b0;
   logic RST_N = 1'b1;
@@ -23,40 +23,10 @@ module tb_thermo_counter;
   always #(CLK_PERIOD / 2.0) CLK = ~CLK;
 
   // Oscillator pulses
-  real osc_period = 500.0;
-  bit osc_on = 1'b0;
-  realtime osc_started = 0;
-
-  always begin : osc_pulses
-    wait (osc_on);
-    OSC = 1'b1;
-    #(OSC_WIDTH);
-    OSC = 1'b0;
-    #(osc_period - OSC_WIDTH);
-  end
-
-  task automatic osc_start(input real period);
-    osc_period = period;
-    osc_started = $realtime;
-    osc_on = 1'b1;
-  endtask
-
-  task automatic osc_stop;
-    osc_on = 1'b0;
-    disable osc_pulses;
-    OSC = 1'b0;
-  endtask
-
-  function automatic int window_cycles;
-    return TEST_SHORT ? 256 : 65536;
-  endfunction
+  `include "oscillator.svh"
 
   function automatic int timeout_cycles;
     return TEST_SHORT ? 256 : 1024;
-  endfunction
-
-  function automatic real nominal_count;
-    return window_cycles() * CLK_PERIOD / osc_period;
   endfunction
 
   task automatic check(input bit condition, input string message);
@@ -215,15 +185,18 @@ module tb_thermo_counter;
   endtask
 
   // After a restart, a good conversion must follow within a few conversion times
-  task automatic expect_recovery(input real period, input string label);
+  task automatic expect_good(input int tries_left, input string label);
     bit seen;
-    int tries = 0;
-    osc_start(period);
     do begin
       wait_done(window_cycles() + 4 * timeout_cycles(), seen);
-      tries++;
-    end while (seen && done_err === 1'b1 && tries < 4);
+      tries_left--;
+    end while (seen && done_err === 1'b1 && tries_left > 0);
     check(seen && done_err === 1'b0, {label, ": no good conversion after the restart"});
+  endtask
+
+  task automatic expect_recovery(input real period, input string label);
+    osc_start(period);
+    expect_good(4, label);
   endtask
 
   // Recovery: stopped mid-window with the acknowledge high, restarted later
@@ -233,9 +206,7 @@ module tb_thermo_counter;
     expect_recovery(period, $sformatf("restart %0.1f us after a stale acknowledge", delay / 1000.0));
   endtask
 
-  // Recovery: stopped mid-window, restarted while the end of the window is acknowledged.
-  // A restart within about four OSC periods of the gate fall looks like an outage inside
-  // the window, which no handshake can see, so the delays start above that.
+  // Recovery: stopped mid-window, restarted well after the gate fell
   task automatic restart_in_fall(input bit short_window, input real period, input real delay);
     start_good(short_window, period, "restart in fall");
     wait_window_gate;
@@ -270,12 +241,68 @@ module tb_thermo_counter;
                                       window_cycles()));
   endtask
 
-  // Back-to-back conversions at one frequency
+  // Outage while the window is acknowledged. The watchdog must end the window within
+  // STALL_CYCLES and a few cycles of synchroniser after the last edge, whenever the
+  // oscillator comes back, and a good conversion must follow.
+  task automatic outage(input bit short_window, input real period, input real stop_at,
+                        input real length, input string label);
+    bit seen;
+    int tries;
+    string name = $sformatf("%s, window %0d", label, short_window ? 256 : 65536);
+    start_good(short_window, period, name);
+    wait_window_gate;
+    #(stop_at);
+    check(dut.ack_seen === 1'b1 && dut.phase == dut.WINDOW,
+          {name, ": window not acknowledged at the stop"});
+    osc_stop;
+    fork
+      begin
+        #(length);
+        osc_start(period);
+      end
+    join_none
+    wait_done(40, seen);
+    check(seen && done_err === 1'b1 && done_count === 16'd0,
+          {name, ": no DONE with ERR within 40 cycles of the stop"});
+    wait fork;
+    tries = 4 + int'(length / (timeout_cycles() * CLK_PERIOD));
+    expect_good(tries, name);
+  endtask
+
+  // Slowest legal rate: the watchdog must stay quiet, with its longest gap close below
+  // the threshold
+  int longest_idle = 0;
+
+  always @(negedge CLK)
+    if (dut.watched === 1'b1 && dut.idle_cycles > longest_idle) longest_idle = dut.idle_cycles;
+
+  task automatic slowest_rate(input bit short_window, input real period, input int conversions);
+    longest_idle = 0;
+    back_to_back(short_window, period, conversions);
+    $display("slowest rate at %0.3f MHz, window %0d: longest gap %0d cycles", 1000.0 / period,
+             window_cycles(), longest_idle);
+    check(longest_idle >= 26 && longest_idle < dut.STALL_CYCLES,
+          $sformatf("slowest rate, window %0d: longest gap %0d cycles, expected 26 to %0d",
+                    window_cycles(), longest_idle, dut.STALL_CYCLES - 1));
+  endtask
+
+  // Below the legal rate every window ends with ERR
+  task automatic below_rate(input real period);
+    osc_stop;
+    osc_start(period);
+    START = 1'b1;
+    apply_reset(1'b1);
+    expect_errors(window_cycles() + 4 * timeout_cycles(), 2,
+                  $sformatf("OSC at %0.3f MHz", 1000.0 / period));
+  endtask
+
+  // Back-to-back conversions at one frequency, each with its probe and two synchroniser
+  // delays of about two OSC periods
   task automatic back_to_back(input bit short_window, input real period, input int conversions);
     bit seen;
     start_good(short_window, period, "back-to-back");
     for (int i = 1; i < conversions; i++) begin
-      wait_done(window_cycles() + 128, seen);
+      wait_done(window_cycles() + 128 + int'(8.0 * period / CLK_PERIOD), seen);
       check(seen && done_err === 1'b0,
             $sformatf("back-to-back at %0.2f MHz: conversion %0d late or with ERR",
                       1000.0 / period, i + 1));
@@ -346,6 +373,21 @@ module tb_thermo_counter;
     back_to_back(1'b1, 200.0, 4);
     start_low;
     reset_mid_window;
+
+    outage(1'b1, 500.0, 3.0e3, 2.0e3, "2 us outage");
+    outage(1'b1, 500.0, 3.0e3, 10.0e3, "10 us outage");
+    outage(1'b1, 500.0, 3.0e3, 100.0e3, "100 us outage from inside the window");
+    outage(1'b1, 500.0, 11.5e3, 4.0e3, "outage until 0.5 us before the gate falls");
+    outage(1'b1, 303.0, 13.7e3, 2.0e3, "outage until 0.3 us before the gate falls");
+    outage(1'b1, 500.0, 14.5e3, 2.5e3, "outage from 1.5 us before to 1 us after the gate falls");
+    outage(1'b0, 500.0, 1.0e6, 2.0e3, "2 us outage");
+    outage(1'b0, 500.0, 2.0e6, 10.0e3, "10 us outage");
+    outage(1'b0, 500.0, 3.0e6, 100.0e3, "100 us outage");
+    outage(1'b0, 500.0, 4.096e6 - 4.5e3, 4.0e3, "outage until 0.5 us before the gate falls");
+
+    slowest_rate(1'b1, 1700.0, 4);
+    slowest_rate(1'b0, 1700.0, 2);
+    below_rate(1950.0);
 
     $display("conversions checked: %0d", done_total);
     $display("failures = %0d", failures);
