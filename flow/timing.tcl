@@ -1,0 +1,53 @@
+# Routed logic at one corner: worst slack, area and cell count
+
+foreach name {FLOW_ODB FLOW_LIBERTY FLOW_SDC FLOW_SPEF FLOW_CORNER} {
+  if {![info exists ::env($name)] || $::env($name) eq ""} { error "$name is not set" }
+}
+
+read_db $::env(FLOW_ODB)
+read_liberty $::env(FLOW_LIBERTY)
+read_sdc $::env(FLOW_SDC)
+set_propagated_clock [all_clocks]
+read_spef $::env(FLOW_SPEF)
+
+# derates
+set_timing_derate -early -cell_delay 0.95
+set_timing_derate -early -net_delay 0.95
+set_timing_derate -late -cell_delay 1.05
+set_timing_derate -late -net_delay 1.05
+
+# Unclocked registers or unconstrained ends would leave the slack below meaningless.
+if {![check_setup -verbose]} { error "constraints are incomplete at $::env(FLOW_CORNER)" }
+
+# checks for the log
+report_parasitic_annotation -report_unannotated
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+report_checks -path_delay max -group_path_count 3 -fields {slew cap fanout} -digits 3
+report_checks -path_delay min -group_path_count 3 -fields {slew cap fanout} -digits 3
+
+# Each worst slack is printed on its own line for run.sh. A design with no timed path
+# reports an infinite slack, which must not pass.
+foreach {kind side} {setup max hold min} {
+  set slack [sta::time_sta_ui [sta::worst_slack_cmd $side]]
+  if {abs($slack) > 1e6} { error "no $kind path is timed at $::env(FLOW_CORNER)" }
+  puts [format "%s slack %.4f ns" $kind $slack]
+}
+
+# area and cells
+set block [ord::get_db_block]
+set units [expr {double([$block getDbUnitsPerMicron])}]
+set core [$block getCoreArea]
+set die [$block getDieArea]
+set logic 0
+set physical 0
+foreach inst [$block getInsts] {
+  set master [$inst getMaster]
+  if {[$master getType] in {CORE_SPACER CORE_WELLTAP} || [string match "*__decap_*" [$master getName]]} {
+    incr physical
+  } else {
+    incr logic
+  }
+}
+puts [format "core %.2f x %.2f um, die %.2f x %.2f um, %d standard cells and %d fill, tap and decap cells" \
+  [expr {[$core dx] / $units}] [expr {[$core dy] / $units}] \
+  [expr {[$die dx] / $units}] [expr {[$die dy] / $units}] $logic $physical]
