@@ -1,0 +1,46 @@
+* model current: ramp current of bias and mirror at seven temperatures, RAMP held at mid-ramp
+
+vsup vsup 0 {vdd}
+rsup vsup vsl 2
+lsup vsl VDD 1n
+vtif tifs 0 0
+rtif tifs TIF 1k
+
+xbias VDD 0 VBP VBPC VBP2 TIF bias
+xmir VDD VBP VBPC RAMP mirror
+cw1 VBP 0 30f
+cw2 VBPC 0 30f
+cw3 VBP2 0 30f
+
+* RAMP sits at half of VREF, the mean of the ramp
+vsense RAMP 0 {vref / 2}
+
+.csparam vdd_c={vdd}
+
+.control
+let temps = vector(7)
+let temps[0] = -40
+let temps[1] = -20
+let temps[2] = 0
+let temps[3] = 27
+let temps[4] = 45
+let temps[5] = 65
+let temps[6] = 85
+let k = 0
+while k < 7
+  let temp_set = temps[k]
+  option temp = $&temp_set
+  op
+  let temp_c = temp_set
+  let iramp_ua = i(vsense) * 1e6
+  let vr_mv = v(xbias.vr) * 1000
+  let startup_vgs_mv = v(xbias.st) * 1000
+  let vbp_v = v(vbp)
+  let vbpc_v = v(vbpc)
+  let vn_v = v(xbias.vn)
+  print temp_c iramp_ua vr_mv startup_vgs_mv vbp_v vbpc_v vn_v >> current.txt
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,3 @@
+* deck whose include is missing
+.include $ROOT/tests/cases/model/absent.inc
+.end
