@@ -4,13 +4,14 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/thermo.toml
 
-.PHONY: all proof test unit logic signoff curvature review plots clean
+.PHONY: all proof test unit logic signoff curvature review plots flow clean
 
 all: cosim gds
 
 include mk/logic.mk
 include mk/review.mk
 include mk/layout.mk
+include mk/model.mk
 
 # whole-circuit conversion at tt: prints COUNT and the pin frequency
 proof: cosim gds
@@ -37,6 +38,7 @@ curvature: gds
 	  build/signoff/thermo.sim.tempco/spec/tempco/tt/tempco.dat \
 	  --out benches/curvature.txt \
 	  --source "tempco bench at tt, drawn core extracted"
+	$(MAKE) curvature-rtl
 
 # review runs too long or special for CI; results go in doc/design_review.rst
 review: cosim gds
@@ -48,13 +50,19 @@ review: cosim gds
 	$(SIGNOFF) sim $(CONFIG) deadtime --corner ss --samples 0
 	$(SIGNOFF) sim $(CONFIG) iforce --corner tt --samples 0
 
+# stock OpenROAD flow of the conversion logic, as the flow bench runs it
+flow:
+	bash flow/run.sh build/flow
+
 clean:
 	rm -rf build
 
-# figures of the documentation, from fresh tempco and start-up runs; a row missed in
-# these runs does not stop the plots, a missing record does
-plots: gds
+# figures of the documentation, from fresh tempco, start-up, noise and model runs; a row
+# missed in these runs does not stop the plots, a missing record does
+plots: gds model-runs
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(SIGNOFF) sim $(CONFIG) tempco --samples 0 || true
 	$(SIGNOFF) sim $(CONFIG) startup --corner tt --samples 0 || true
+	$(SIGNOFF) sim $(CONFIG) noise --samples 0 || true
+	$(MAKE) model-sweep
 	$(PYTHON) doc/plots.py

@@ -68,8 +68,8 @@ First review
    * - R11
      - minor
      - Quantization was taken as 1/sqrt(12) count instead of 0.41 count with random start and end phases.
-     - Noise table corrected. The model will draw a random start phase.
-     - Not built yet: the model bench at ss with the fractional count swept stands in the pending list.
+     - Noise table corrected. The model draws a random start phase for every window.
+     - The model bench runs ten steps of the fractional count at its corner's temperature, twenty noiseless conversions each (``signoff sim signoff/thermo.toml model --samples 0``, 2026-12-23). At ss the rms count error is 0.41 count on average over the steps and 0.51 at the worst step, and model.noise_c_rms, which holds quantization and analog noise together, is 0.0258 C.
    * - R12
      - minor
      - A comparator tail on VBP left 70 mV of headroom at ss, -40 C, 1.62 V.
@@ -96,11 +96,11 @@ A second reading of the plan found three more cases. The first and the third hel
    * - 2
      - After a timed-out window the acknowledge can still be high, so the next window's rise phase passes at once and the counter, never cleared, adds both windows with ERR low. An oscillator that restarts after the gate rises loses counts without ERR.
      - Every window is preceded by a probe handshake whose acknowledge must rise and fall within the phase timeouts. Both edges of the window's acknowledge must also come within twice the probe's fall delay plus four CLK cycles, or the conversion ends with ERR.
-     - Logic testbench: an oscillator stopped mid-window with the acknowledge high and restarted in the next window, and one restarting 50 us after the gate rises, in both window lengths. Every DONE with ERR low carries a count within one of f times the window (sim logic: 0 failures). An outage that starts and ends inside one window, or a restart within about four OSC periods of the gate's fall, cannot be seen by any handshake, and the testbench does not cover it.
+     - Logic testbench: an oscillator stopped mid-window with the acknowledge high and restarted in the next window, and one restarting 50 us after the gate rises, in both window lengths. Every DONE with ERR low carries a count within one of f times the window (sim logic: 0 failures). An outage that starts and ends inside one window, or a restart within about four OSC periods of the gate's fall, cannot be seen by any handshake, so the counter has a rate watchdog in the CLK domain. It follows a toggle of the OSC domain through its own synchroniser and ends the window with ERR after 30 CLK cycles (1.875 us) without progress, between the slowest legal period (0.6 MHz, 1.67 us) and the shortest outage to catch (2 us). The testbench covers outages of 2, 10 and 100 us inside a window and restarts just before the gate falls, in both window lengths, and 0.588 MHz without ERR (``bash tests/logic/run.sh``: 0 failures). With the watchdog disabled in a copy, 34 checks fail. A stall shorter than about 1.9 us is still not seen.
    * - 3
      - The trim words had no equation, width, sign or scale, so the tester and the logic could read them differently.
      - The page Conversion and trim words fixes the equation, both words (16-bit unsigned, offset in counts, gain in 2^-20 C per count) and the rounding.
-     - Not built yet: the conversion block and its logic-bench case, which derives both words from two counts as the tester does, stand in the pending list.
+     - rtl/thermo_convert.sv implements the page. The logic testbench derives both words from seven pairs of counts as the tester does, among them the smallest and largest spans, and compares TEMP with the page's equations in real numbers: the worst of 19,585 conversions is 0.516 LSB (``bash tests/logic/run.sh``).
 
 Crossings of the corners
 ------------------------
@@ -462,7 +462,7 @@ All of them are met. The stretch goal for the residual is missed at ff and fs. T
 Third round
 -----------
 
-A third reading covered the drawn core, the two configurations, the model and the logic. T3 and T4 concern the model, which is not built yet.
+A third reading covered the drawn core, the two configurations, the model and the logic.
 
 .. list-table::
    :header-rows: 1
@@ -487,12 +487,12 @@ A third reading covered the drawn core, the two configurations, the model and th
      - serious
      - The model bench had no source for its noise, because the Allan deviation exists only in the noise bench's folder, which is never run at ff.
      - The model bench runs the noise deck's .noise analyses and oscillator runs itself and applies benches/allan.py to its own folder.
-     - Not built yet: the model and its bench stand in the pending list (model, model_f27, noise_total).
+     - benches/model/run.py writes the noise deck into its own folder, runs it and applies benches/allan.py there. ``signoff sim signoff/thermo.toml model --samples 0`` ran it at all four corners with no noise bench beside it. At ff it gave sigma_y 4.31e-5 and model.noise_c_rms 0.0160 C. The fault comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) raises the analog estimate at tt from 0.0121 to 0.068 C on the noise bench, and is planted against noise_total in every CI run.
    * - T4
      - serious
      - A fixed dead time bows the model against the circuit, whose dead time scales as 1/I, by about 0.75 C after trim at tt.
      - The dead time is a charge, f = I / (C VREF + Q_dead), fitted from block runs at three temperatures, and a project row compares the model's chord slope with the transistor oscillator.
-     - Not built yet: the model and its row stand in the pending list.
+     - The model bench fits Q_dead from IFORCE runs at -40, 27 and 85 C, each at the ramp current that the bias gives there, and runs the normal-mode oscillator at the same temperatures. Project row model_slope (within 2%), same runs: 0.21, 0.24, 0.19 and 0.29% at tt, ss, ff and fs. After the two-point trim and the committed curvature, the model reads 26.93 C at 27 C at tt where the transistors read 27.04 C (ss 27.75 against 27.75, ff 25.72 against 25.79, fs 26.24 against 26.58).
    * - T5
      - minor
      - The CI table left out several benches, the faults and the serial DRC, LVS and extraction, and the stock flow was to run twice.

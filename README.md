@@ -1,20 +1,20 @@
 # gerant-thermo
 
-A temperature-to-digital sensor macro on SKY130 (sky130A) for a sub-GHz radio, whose firmware reads it to compensate the crystal reference. A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies it into a 2 pF MIM capacitor, which ramps up to VREF (0.6 V from the bench) and is then discharged by a comparator and a one-shot. The oscillator runs at 1.86 MHz at 27 C on the typical corner and rises by about 0.37 %/C. A SystemVerilog counter counts its cycles during 2^16 cycles of the 16 MHz reference (4.096 ms), so COUNT follows temperature.
+A temperature-to-digital sensor macro on SKY130 (sky130A) for a sub-GHz radio, whose firmware reads it to compensate the crystal reference. A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies it into a 2 pF MIM capacitor, which ramps up to VREF (0.6 V from the bench) and is then discharged by a comparator and a one-shot. The oscillator runs at 1.86 MHz at 27 C on the typical corner and rises by about 0.37 %/C. A SystemVerilog counter counts its cycles during 2^16 cycles of the 16 MHz reference (4.096 ms), so COUNT follows temperature, and a conversion block turns COUNT into a trimmed temperature TEMP. doc/datasheet.md describes the macro for its users.
 
 ```
  VDD  VREF                                                CLK RST_N START TEST_SHORT
   |    |                                                   |    |     |      |
   |  +-+------------------ core (cells/core.sp) ---------+ +----+-----+------+------+
   +->| bias --VBP,VBPC--> mirror --RAMP--> comparator -> | |  thermo_counter       |
-     |  |  \--VBP2 (second leg) ---------------^   |     | |  (rtl/, d_cosim in   |
-     |  |                         reset switch <- oneshot -+-->  the whole bench)  |--> COUNT, DONE, ERR
+     |  |  \--VBP2 (second leg) ---------------^   |     | |  thermo_convert       |
+     |  |                         reset switch <- oneshot -+-->  (thermo_digital)   |--> COUNT, DONE, ERR, TEMP
      |  start-up, IFORCE select                          | +----------------------+
      +--^------------------------------------------------+
         IFORCE, TEST_IFORCE     ring (cells/ring.sp): OSC --> outbuf --> OSC_OUT (TEST_OSC)
 ```
 
-The circuits are hand-written SPICE subcircuits in cells/, one block a file, with the reason for each size beside the device. The core (bias with start-up and leak, mirror, and oscillator with comparator, one-shot, switch and ramp capacitor) is drawn by layout/core.py and every bench simulates its extraction. The ring around it (output buffer, IFORCE switch, VDD and VREF decoupling) is not drawn and stays a schematic. The counter is rtl/thermo_counter.sv, and the benches in benches/ are plain ngspice decks.
+The circuits are hand-written SPICE subcircuits in cells/, one block a file, with the reason for each size beside the device. The core (bias with start-up and leak, mirror, and oscillator with comparator, one-shot, switch and ramp capacitor) is drawn by layout/core.py and every bench simulates its extraction. The ring around it (output buffer, IFORCE switch, VDD and VREF decoupling) is not drawn and stays a schematic. The logic is rtl/thermo_digital.sv, which holds the counter (rtl/thermo_counter.sv) and the conversion block (rtl/thermo_convert.sv), and the stock OpenROAD flow takes it to a routed GDS through flow/run.sh. model/thermo_model.sv is a real-number model of sensor, oscillator and counter for chip simulations. The benches in benches/ are plain ngspice decks that read the macro's pins and loads from one include, benches/macro.inc, except the model bench, which is one command (benches/model/run.py).
 
 ## Results
 
@@ -29,14 +29,15 @@ The figures below come from one `.ci/run` on a clean clone of the project on 202
 | residual_fs, C, at 1.62 / 1.98 V (own row) | within 2.0 | | | | 0.54 / 0.47 | extracted core | met |
 | supply, %/V at 27 C | at most 1.0 | 0.67 | 0.74 | 0.79 | 0.68 | extracted core | met |
 | noise, C rms (estimate from .noise) | at most 0.035 (stretch 0.02) | 0.0121 | 0.0103 | | | schematic blocks | met, stretch met |
-| noise_total, C rms (model) | at most 0.05 | | | | | | pending: no model yet |
+| noise_total, C rms, 200 full-window conversions | at most 0.05 | 0.0184 | 0.0258 | | | model | met |
 | startup_bias, us, ramp 1 us / 100 us | at most 20 | 9.5 / 0 | 9.7 / 0 | 10.0 / 0 | 11.1 / 0 | extracted core | met |
 | startup_edge, us, ramp 1 us / 100 us | at most 50 | 7.3 / 0 | 6.6 / 0 | 7.6 / 0 | 7.9 / 0 | extracted core | met |
 | idd, uA | at most 28 | 19.0 | | | | extracted core | met |
 | proof_typical and proof, counts | within 1 | 0.33 | 0.27 | 0.50 | 0.10 | extracted core, counter in d_cosim | met |
-| model_f27, % | within 2 | | | | | | pending: no model yet |
-| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | | Icarus | met |
-| flow_routed, flow_setup, flow_hold | 0, 0 ns, 0 ns | | | | | | pending: no flow yet |
+| model_f27, % | within 2 | 0.43 | 0.45 | 0.45 | 0.47 | model against extracted core | met |
+| model_slope, % of the chord slope (own row) | within 2 | 0.21 | 0.24 | 0.19 | 0.29 | model against extracted core | met |
+| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | | Icarus, counter and thermo_digital | met |
+| flow_routed, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 38.87, 0.084 | | | | stock OpenROAD flow, slow and fast corners | met |
 
 The curvature constant c = 8.15944e-5 per C in benches/curvature.txt is written by `make curvature` from the tempco bench at tt on the extracted core. A start-up time of 0 means that the bias or the oscillator had settled before the supply ramp reached 1.62 V. The project's own rows hold the IFORCE mode and the dead time, in the same run:
 
@@ -58,13 +59,25 @@ The drawn core alone (`signoff run signoff/core.toml`, same run) ends SIGNOFF PA
 | core.area_um2 (reported only) | | 24,221 um^2 (245.6 by 98.6 um) |
 | core.wiring_fF (reported only) | | 1,295 fF |
 
-Three planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.53 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85 to 103 us, and counter_early_capture fails logic_bench with 166 failed checks.
+Four planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.53 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85 to 103 us, comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) fails noise_total, and counter_early_capture fails logic_bench with 169 failed checks.
 
 ![Frequency and residual over temperature](doc/tempco.png) ![Start-up at tt](doc/startup.png)
 
-The two plots are made by `make plots` from fresh tempco runs at every corner and a start-up run at tt, on the extracted core.
+The plots are made by `make plots` from fresh runs on the extracted core, and the datasheet shows the others.
 
-What is not built yet stands in signoff/pending: the real-number model, the conversion block (its arithmetic is fixed on the page Conversion and trim words), the counter's stock flow, the datasheet, the fault that must move a model figure, and an oscillator outage inside one window, which no handshake of the counter can see yet. The review findings and the run that covers each are in the Design review, and the failures met on the way are in Design failures, both under doc/.
+## Model
+
+The model bench (benches/model/run.py) is one command at each corner. It runs the ramp current of bias and mirror at seven temperatures, the oscillator in IFORCE mode at -40, 27 and 85 C with the current that the bias gives there, and the noise deck with benches/allan.py in its own folder. It fits one parameter set, runs the whole transistor oscillator in normal mode at the same three temperatures, and runs model/thermo_model.sv in Icarus. The model's current is quadratic in temperature, its frequency is f = I / (C VREF + Q_dead) with the dead time as a charge, and each window draws a fractional frequency error from the corner's Allan deviation. The model bench prints model.f27_error_pct, model.slope_error_pct and model.noise_c_rms, the rms error of 200 full-window conversions at the corner's temperature. model/thermo_model_corners.svh holds the four parameter sets for chip simulations and is written by benches/model/params.py.
+
+Longer records run on the model through the conversion block, outside CI: `make model-runs` then `make model-conversions` (1000 conversions at 27 C, tt and ss) and `make model-sweep` (one conversion at every degree from -40 to 85 C, tt, ss and ff, with the tester's trim and the committed curvature). The datasheet records their results and the run that made them. The largest error of the sweeps is 1.32 C, at ff.
+
+## Logic
+
+rtl/thermo_digital.sv holds the window counter and the conversion block of the page Conversion and trim words (doc/conversion.md). The counter has a rate watchdog that ends a window with ERR when the oscillator makes no progress for 30 CLK cycles (1.875 us), so an outage of 2 us or more inside a window no longer gives a short count. A shorter outage is not seen and can cost up to about 4 counts at 2 MHz. The logic testbenches (tests/logic/) derive both trim words from two counts as the tester does and compare TEMP with the page's equations in real numbers, within 0.52 LSB over 19,585 conversions, cover outages of 2, 10 and 100 us and restarts just before the gate falls in both window lengths, and check every output for unknown values after reset.
+
+flow/run.sh takes thermo_digital through the kit's stock OpenROAD flow (sky130hd, $FLOW_HOME) with CORNERS = slow fast, using the ss -40 C 1.60 V and ff -40 C 1.95 V libraries, because near 1.6 V the cells are slower cold than hot and at 1.95 V fastest cold. Its SDC declares CLK (62.5 ns) and OSC (250 ns) as asynchronous clocks. After routing, flow/timing.tcl loads one corner at a time with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow runs once in CI, inside the flow bench, and its run of 2026-12-23 (`signoff sim signoff/thermo.toml flow`) gave 0 route violations, a worst setup slack of 38.87 ns (ss, TRIM_OFFSET into the multiplier) and a worst hold slack of 0.084 ns (ff, a removal check in the OSC domain). The die is 208.6 by 208.6 um with 1,849 standard cells, 17,928 um^2 of cell area at 44% utilisation. `make flow` runs the same script into build/flow/.
+
+The review findings and the run that covers each are in the Design review, and the failures met on the way are in Design failures, both under doc/.
 
 ## Drawn core
 
@@ -85,7 +98,7 @@ Every port (VDD, VSS, VREF, TEST_IFORCE, VBP, OSC) is labelled on metal in the t
 
 ## Set-up and use
 
-The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with d_cosim), Icarus Verilog, GNU make, Python 3 with NumPy, and the Python in `$PYTHON_EXE`, which has KLayout's module. matplotlib is needed by `make plots` only. The process kit is sky130A under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. While rows stand in signoff/pending, the whole run of signoff/thermo.toml ends SIGNOFF OPEN.
+The project needs `signoff`, the sign-off command installed on this machine, together with ngspice 45 (with d_cosim), Icarus Verilog, GNU make, Python 3 with NumPy, and the Python in `$PYTHON_EXE`, which has KLayout's module. matplotlib is used by `make plots` only, which installs it with pip into the Python that runs the plots. The process kit is sky130A under `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. signoff/pending is empty, so nothing of the specification is left open.
 
 Two commands do the work on a fresh machine:
 
@@ -102,9 +115,12 @@ make test     # unit tests, the counter's testbench, then signoff on signoff/cor
 |---|---|
 | cells/ | bias, mirror, comparator, oneshot, osc, core, outbuf, ring and thermo subcircuits |
 | layout/ | core.py, which draws the core, and picture.py, which draws a PNG of a GDS |
-| rtl/ | the counter and its d_cosim wrapper |
-| benches/ | ngspice benches, measure.py (start-up and temperature figures), allan.py (noise), curvature.txt (generated) |
+| rtl/ | thermo_digital, the counter with its d_cosim wrapper, the conversion block, and the curvature constant (generated) |
+| model/ | the real-number model and its corners' parameter sets (generated) |
+| flow/ | the stock OpenROAD flow's configuration, SDC and script |
+| benches/ | ngspice benches and their shared include, measure.py (start-up and temperature figures), allan.py (noise), curvature.txt (generated) |
+| benches/model/ | the model bench, its decks and testbenches, and the records' script |
 | benches/review/ | review runs outside CI: review.toml and crossings.toml with their decks |
 | signoff/ | the locked limits, thermo.toml, core.toml and the pending list |
 | tests/ | unit tests, the logic testbench, the d_cosim smoke deck and the planted faults |
-| doc/ | design review, failures, the conversion arithmetic, and the plots with their generator |
+| doc/ | datasheet, design review, failures, the conversion arithmetic, and the plots with their generator |

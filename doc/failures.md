@@ -69,3 +69,11 @@ With the first sizing fix, the supply bench on the extracted core gave 0.97 %/V 
 ## Start-up fault no longer caught
 
 Once the core was listed by its layout, the planted start-up fault was no longer caught, because its patch changed only cells/bias.sp and every start-up run now simulates the extracted core. The patch now makes the same slip in the layout script too, and the fault's build redraws the core.
+
+## Noise deck shorted to the macro's VBP
+
+When the benches moved their pins and loads into one include (benches/macro.inc), the noise bench's operating point came out with 450 mV across the bias resistor and 15 uA in the ramp, and benches/allan.py stopped it (`signoff sim signoff/thermo.toml noise --corner tt --samples 0`). The separate bias of the noise deck had a net called VBP, and the include names the macro's own bias net vbp. ngspice ignores case, so the two biases were one net. The noise deck's own nets are now SBP, SBPC and SBP2, and the same run gives 0.0121 C rms again, the figure from before the change.
+
+## Model slope against the transistors
+
+The first fit of the model took C VREF as the forced current times the ramp time, averaged over -40, 27 and 85 C, and Q_dead as the forced current times the rest of each period. At tt the model then read 1.0% high at 85 C but only 0.03% high at -40 C, and the model_slope row failed with 2.19% (`signoff sim signoff/thermo.toml model --corner tt --samples 0`). The ramp time at a given forced current does not scale exactly as 1/I over temperature. It implies a C that rises by 1.2% from -40 to 85 C, most likely from the mirror's copy of the forced current, so a constant C left that drift to the frequency. Q_dead is now what each period needs beyond the mean C VREF, so it carries the drift and the model meets the forced oscillator at all three temperatures. The same run then gave 0.21% at tt, and 0.19 to 0.29% at the other corners.
