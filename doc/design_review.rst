@@ -487,7 +487,7 @@ A third reading covered the drawn core, the two configurations, the model and th
      - serious
      - The model bench had no source for its noise, because the Allan deviation exists only in the noise bench's folder, which is never run at ff.
      - The model bench runs the noise deck's .noise analyses and oscillator runs itself and applies benches/allan.py to its own folder.
-     - benches/model/run.py writes the noise deck into its own folder, runs it and applies benches/allan.py there. ``signoff sim signoff/thermo.toml model --samples 0`` ran it at all four corners with no noise bench beside it. At ff it gave sigma_y 4.31e-5 and model.noise_c_rms 0.0160 C. The fault comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) raises the analog estimate at tt from 0.0121 to 0.068 C on the noise bench, and is planted against noise_total in every CI run.
+     - benches/model/run.py writes the noise deck into its own folder, runs it and applies benches/allan.py there. ``signoff sim signoff/thermo.toml model --samples 0`` ran it at all four corners with no noise bench beside it. At ff it gave sigma_y 4.31e-5 and model.noise_c_rms 0.0160 C. The fault comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) raises the analog estimate at tt from 0.0121 to 0.068 C on the noise bench (``signoff sim signoff/thermo.toml noise --corner tt --samples 0`` in a patched copy), and in the CI run of commit 49fc7f9 it fails noise_total with 0.064 C rms at tt and 0.050 C rms at ss.
    * - T4
      - serious
      - A fixed dead time bows the model against the circuit, whose dead time scales as 1/I, by about 0.75 C after trim at tt.
@@ -497,4 +497,4 @@ A third reading covered the drawn core, the two configurations, the model and th
      - minor
      - The CI table left out several benches, the faults and the serial DRC, LVS and extraction, and the stock flow was to run twice.
      - The flow runs once, inside its bench, and CI is timed again on the extracted core.
-     - One ``.ci/run`` on a clean clone with an empty HOME, with the fs corner and every transistor row on the extracted core: 1,001 s (16.7 minutes) on 8 cores, recorded in the README. No bench was shortened. The flow is not built yet.
+     - One ``.ci/run`` on a clean clone with an empty HOME, with the fs corner and every transistor row on the extracted core: 1,001 s (16.7 minutes) on 8 cores before the model, the conversion block and the flow. With them, the model bench at four corners, the flow bench once and the fault comparator_load_minimum, one ``.ci/run`` of commit 49fc7f9 took 1,410 s (23.5 minutes) on 8 cores, recorded in the README. The flow ran once, inside its bench. No bench was shortened.

@@ -18,7 +18,7 @@ The circuits are hand-written SPICE subcircuits in cells/, one block a file, wit
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of the project on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`. Every transistor row of the macro runs on the extracted core with the ring as a schematic. signoff's tables mark these rows "schematic", and each run's cells.spice holds the core as extracted by Magic beside the ring's schematic. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C), which the project added after a crossing run; rows marked 27 C set that temperature at each corner's process and supply.
+The figures below come from one `.ci/run` on a clean clone of the project at commit 49fc7f9 on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`. Every transistor row of the macro runs on the extracted core with the ring as a schematic. signoff's tables mark these rows "schematic", and each run's cells.spice holds the core as extracted by Magic beside the ring's schematic. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C), which the project added after a crossing run; rows marked 27 C set that temperature at each corner's process and supply.
 
 | Row | Limit | tt | ss | ff | fs | Source | Status |
 |---|---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The drawn core alone (`signoff run signoff/core.toml`, same run) ends SIGNOFF PA
 | core.area_um2 (reported only) | | 24,221 um^2 (245.6 by 98.6 um) |
 | core.wiring_fF (reported only) | | 1,295 fF |
 
-Four planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.53 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85 to 103 us, comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) fails noise_total, and counter_early_capture fails logic_bench with 169 failed checks.
+Four planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.53 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85 to 103 us, comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) fails noise_total with 0.064 C rms at tt and 0.050 C rms at ss, and counter_early_capture fails logic_bench with 169 failed checks.
 
 ![Frequency and residual over temperature](doc/tempco.png) ![Start-up at tt](doc/startup.png)
 
@@ -75,7 +75,7 @@ Longer records run on the model through the conversion block, outside CI: `make 
 
 rtl/thermo_digital.sv holds the window counter and the conversion block of the page Conversion and trim words (doc/conversion.md). The counter has a rate watchdog that ends a window with ERR when the oscillator makes no progress for 30 CLK cycles (1.875 us), so an outage of 2 us or more inside a window no longer gives a short count. A shorter outage is not seen and can cost up to about 4 counts at 2 MHz. The logic testbenches (tests/logic/) derive both trim words from two counts as the tester does and compare TEMP with the page's equations in real numbers, within 0.52 LSB over 19,585 conversions, cover outages of 2, 10 and 100 us and restarts just before the gate falls in both window lengths, and check every output for unknown values after reset.
 
-flow/run.sh takes thermo_digital through the kit's stock OpenROAD flow (sky130hd, $FLOW_HOME) with CORNERS = slow fast, using the ss -40 C 1.60 V and ff -40 C 1.95 V libraries, because near 1.6 V the cells are slower cold than hot and at 1.95 V fastest cold. Its SDC declares CLK (62.5 ns) and OSC (250 ns) as asynchronous clocks. After routing, flow/timing.tcl loads one corner at a time with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow runs once in CI, inside the flow bench, and its run of 2026-12-23 (`signoff sim signoff/thermo.toml flow`) gave 0 route violations, a worst setup slack of 38.87 ns (ss, TRIM_OFFSET into the multiplier) and a worst hold slack of 0.084 ns (ff, a removal check in the OSC domain). The die is 208.6 by 208.6 um with 1,849 standard cells, 17,928 um^2 of cell area at 44% utilisation. `make flow` runs the same script into build/flow/.
+flow/run.sh takes thermo_digital through the kit's stock OpenROAD flow (sky130hd, $FLOW_HOME) with CORNERS = slow fast, using the ss -40 C 1.60 V and ff -40 C 1.95 V libraries, because near 1.6 V the cells are slower cold than hot and at 1.95 V fastest cold. Its SDC declares CLK (62.5 ns) and OSC (250 ns) as asynchronous clocks. After routing, flow/timing.tcl loads one corner at a time with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow runs once in CI, inside the flow bench, and in the CI run above it gave 0 route violations, a worst setup slack of 38.87 ns (ss, TRIM_OFFSET into the multiplier) and a worst hold slack of 0.084 ns (ff, a removal check in the OSC domain). The die is 208.6 by 208.6 um with 1,849 standard cells, 17,928 um^2 of cell area at 44% utilisation. `make flow` runs the same script into build/flow/.
 
 The review findings and the run that covers each are in the Design review, and the failures met on the way are in Design failures, both under doc/.
 
@@ -107,7 +107,7 @@ make proof    # whole circuit at tt with the counter in d_cosim: prints COUNT an
 make test     # unit tests, the counter's testbench, then signoff on signoff/core.toml and signoff/thermo.toml
 ```
 
-`make test` is what CI runs (.ci/run). The run above took 1,001 s (16.7 minutes) on 8 cores. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt, `make plots`, and the review runs that are too long or too special for CI: `make review`, `make crossings` and `make mismatch`, whose results are in the Design review.
+`make test` is what CI runs (.ci/run). The run above took 1,410 s (23.5 minutes) on 8 cores and ended SIGNOFF PASS for both configurations. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt and the logic's constant from it, `make flow`, `make plots`, the model's `make model-runs`, `make model-params`, `make model-conversions` and `make model-sweep`, and the review runs that are too long or too special for CI: `make review`, `make crossings` and `make mismatch`, whose results are in the Design review.
 
 ## Files
 

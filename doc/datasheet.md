@@ -62,7 +62,7 @@ where c is one curvature coefficient taken from the typical corner and built int
 
 ## Electrical characteristics
 
-Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
+Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of commit 49fc7f9 on 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
