@@ -19,26 +19,19 @@ module tb_thermo_counter;
 
   int failures = 0;
   int unknown_outputs = 0;
+  int done_total = 0;
 
   always #(CLK_PERIOD / 2.0) CLK = ~CLK;
 
-  // Oscillator pulses
-  `include "oscillator.svh"
+  // Oscillator pulses, checks and the time limit
+  `include "bench.svh"
 
   function automatic int timeout_cycles;
     return TEST_SHORT ? 256 : 1024;
   endfunction
 
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
-    end
-  endtask
-
   // Every DONE is checked here. A result without ERR must carry f x window within one
   // count, and the oscillator must have run for at least a whole window before it.
-  int done_total = 0;
   logic [15:0] done_count;
   logic done_err;
   logic [15:0] previous_count = '0;
@@ -78,15 +71,6 @@ module tb_thermo_counter;
     end
 
   // Waits for the next DONE, at most the given number of CLK cycles
-  task automatic wait_done(input int max_cycles, output bit seen);
-    int done_before = done_total;
-    seen = 1'b0;
-    for (int i = 0; i < max_cycles && !seen; i++) begin
-      @(negedge CLK);
-      #1;
-      seen = done_total != done_before;
-    end
-  endtask
 
   task automatic wait_cycles(input int cycles);
     repeat (cycles) @(negedge CLK);
@@ -331,15 +315,6 @@ module tb_thermo_counter;
     wait_done(window_cycles() + 4 * timeout_cycles(), seen);
     check(seen && done_err === 1'b0, "reset mid-window: no good conversion after reset");
   endtask
-
-  initial begin
-    #(SIM_LIMIT);
-    failures++;
-    $display("FAIL: testbench did not finish within %0.0f us", SIM_LIMIT / 1000.0);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
-  end
 
   // Power-on reset as an edge, so the asynchronous clears fire
   initial begin

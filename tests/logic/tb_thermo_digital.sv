@@ -45,15 +45,9 @@ module tb_thermo_digital;
 
   int failures = 0;
   int unknown_outputs = 0;
+  int done_total = 0;
 
   always #(CLK_PERIOD / 2.0) CLK = ~CLK;
-
-  task automatic check(input bit condition, input string message);
-    if (!condition) begin
-      failures++;
-      $display("FAIL at %0.3f us: %s", $realtime / 1000.0, message);
-    end
-  endtask
 
   // Trim words as the tester writes them, rounded half up
   function automatic int tester_gain(input int first, input int second);
@@ -156,12 +150,11 @@ module tb_thermo_digital;
     sweep_pair(40000, 42001);
   endtask
 
-  // Oscillator pulses
-  `include "oscillator.svh"
+  // Oscillator pulses, checks and the time limit
+  `include "bench.svh"
 
   // Every DONE of the top level. A good result carries f x window within one count and
   // the conversion of that count, an ERR result reads 0 in COUNT and TEMP.
-  int done_total = 0;
   logic done_err;
   logic [15:0] done_temp;
   logic [15:0] previous_count = '0, previous_temp = '0;
@@ -248,16 +241,6 @@ module tb_thermo_digital;
                  COUNT, DONE, ERR, TEMP);
       unknown_outputs += unknown;
     end
-
-  task automatic wait_done(input int max_cycles, output bit seen);
-    int done_before = done_total;
-    seen = 1'b0;
-    for (int i = 0; i < max_cycles && !seen; i++) begin
-      @(negedge CLK);
-      #1;
-      seen = done_total != done_before;
-    end
-  endtask
 
   // Reset with every output checked at once, and again after the release
   task automatic apply_reset(input bit short_window);
@@ -346,15 +329,6 @@ module tb_thermo_digital;
     wait_done(2 * conversion_cycles(), seen);
     check(seen && done_err === 1'b0, "reset in a conversion: no good conversion after it");
   endtask
-
-  initial begin
-    #(SIM_LIMIT);
-    failures++;
-    $display("FAIL: testbench did not finish within %0.0f us", SIM_LIMIT / 1000.0);
-    $display("failures = %0d", failures);
-    $display("unknown_outputs = %0d", unknown_outputs);
-    $finish;
-  end
 
   initial begin
     #0.5;
