@@ -25,7 +25,9 @@ export ABC_AREA = 1
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ss_n40C_1v60.lib
 export FAST_LIB_FILES = $(liberty_dir)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# The flow repairs hold to this margin before timing.tcl derates by 5%, so the margin
+# is twice the 0.1 ns that the derated hold slack must keep.
+export HOLD_SLACK_MARGIN = 0.2
 
 # floorplan
 export CORE_UTILIZATION = 35

@@ -23,7 +23,7 @@ route_violations() {
   echo "$count"
 }
 
-# Worst of one kind of slack (setup or hold) over the corners' timing logs
+# Worst of one kind of slack (setup, hold or count) over the corners' timing logs
 worst_slack() {
   local kind=$1 log value worst=""
   shift
@@ -125,19 +125,21 @@ main() {
       return 1
     fi
     echo "$corner: $(basename "$liberty")"
-    grep -E '^(setup|hold) slack ' "$out/timing_$corner.log" | sed "s/^/$corner: /"
+    grep -E '^(setup|hold|count) slack ' "$out/timing_$corner.log" | sed "s/^/$corner: /"
   done
   grep -m 1 '^core ' "$out/timing_slow.log" || { echo "flow: no area in the timing log" >&2; return 1; }
 
   # figures
-  local violations setup hold
+  local violations setup hold count
   violations=$(route_violations "$logs/5_2_route.log" "$reports/5_route_drc.rpt")
   setup=$(worst_slack setup "$out/timing_slow.log" "$out/timing_fast.log")
   hold=$(worst_slack hold "$out/timing_slow.log" "$out/timing_fast.log")
+  count=$(worst_slack count "$out/timing_slow.log" "$out/timing_fast.log")
   echo "flow: done in $(($(date +%s) - start)) s"
   echo "route_violations = $violations"
   echo "setup_slack_ns = $setup"
   echo "hold_slack_ns = $hold"
+  echo "count_path_slack_ns = $count"
 }
 
 # Sourced by the tests for its functions alone

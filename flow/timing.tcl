@@ -33,6 +33,38 @@ foreach {kind side} {setup max hold min} {
   puts [format "%s slack %.4f ns" $kind $slack]
 }
 
+# count path
+# Every COUNT capture must be reached from the OSC count under the SDC's maximum delay.
+# Any other path timed between the clocks is a crossing that the SDC does not know.
+set count_launch [get_cells {counter.osc_count*}]
+set count_capture [get_pins {counter.COUNT*/D}]
+if {[llength $count_launch] != 16 || [llength $count_capture] != 16} {
+  error "count path: [llength $count_launch] launch registers and [llength $count_capture] capture pins, expected 16 each"
+}
+report_checks -from $count_launch -to $count_capture -path_delay max -fields {slew cap fanout} -digits 3
+
+# Each search frees the path ends of the one before, so they are read at once.
+set count_ends [find_timing_paths -from $count_launch -to $count_capture -path_delay max \
+  -group_path_count 1000 -endpoint_path_count 1]
+set bounded 0
+set count_slack ""
+foreach end $count_ends {
+  if {![$end is_path_delay] || [$end is_unconstrained]} {
+    error "count path to [get_full_name [$end pin]] is not under the maximum delay"
+  }
+  set slack [sta::time_sta_ui [$end slack]]
+  if {$count_slack eq "" || $slack < $count_slack} { set count_slack $slack }
+  incr bounded
+}
+set crossing [llength [find_timing_paths -from [get_clocks OSC] -to [get_clocks CLK] \
+  -path_delay min_max -group_path_count 1000 -endpoint_path_count 1]]
+set backward [llength [find_timing_paths -from [get_clocks CLK] -to [get_clocks OSC] \
+  -path_delay min_max -group_path_count 1000 -endpoint_path_count 1]]
+if {$bounded != 16 || $crossing != 16 || $backward != 0} {
+  error "count path: $bounded of 16 captures bounded, $crossing paths from OSC to CLK and $backward from CLK to OSC timed"
+}
+puts [format "count slack %.4f ns" $count_slack]
+
 # area and cells
 set block [ord::get_db_block]
 set units [expr {double([$block getDbUnitsPerMicron])}]

@@ -3,10 +3,10 @@
 // Counts oscillator cycles during a window of 2^16 CLK cycles (2^8 with TEST_SHORT).
 // The CLK domain raises a window gate, the OSC domain copies it through two flops and
 // counts while its copy is high, and the copy comes back as the acknowledge through two
-// more flops, so both ends of the window see the same delay. Every window is preceded by
-// a short probe handshake, and a phase that times out ends the conversion with DONE,
-// ERR and COUNT = 0. While the window is acknowledged, a rate watchdog ends it the same
-// way when the count stops advancing, which catches an outage that the handshake misses.
+// more flops, so both ends of the window see the same delay. Every window follows a short
+// probe handshake, and a phase that times out ends the conversion with DONE, ERR and
+// COUNT = 0. From the window gate's rise to the capture, a rate watchdog on a toggle that
+// flips at every OSC edge ends it the same way when the oscillator stops for too long.
 module thermo_counter (
     input  logic        CLK,
     input  logic        RST_N,
@@ -48,7 +48,7 @@ module thermo_counter (
       {gate_meta, gate_copy} <= {gate, gate_meta};
       if (gate_meta && !gate_copy) osc_count <= '0;
       else if (gate_copy) osc_count <= osc_count + 16'd1;
-      if (gate_copy) osc_toggle <= ~osc_toggle;
+      osc_toggle <= ~osc_toggle;
     end
 
   // CLK domain reset
@@ -77,25 +77,27 @@ module thermo_counter (
   phase_t phase;
   logic [10:0] phase_timer;
   logic [15:0] window_timer;
-  logic [11:0] edge_limit;
   logic ack_seen;
 
   wire [10:0] phase_last = TEST_SHORT ? 11'd255 : 11'd1023;
   wire [15:0] window_last = TEST_SHORT ? 16'd255 : 16'd65535;
   wire timed_out = phase_timer == phase_last;
 
-  // Rate watchdog, armed from the window acknowledge's rise until its fall is seen
-  // 30 cycles (1.875 us): 0.6 MHz gives gaps of up to 28 and a 2 us outage at least 31.
-  localparam logic [4:0] STALL_CYCLES = 5'd30;
-  logic [4:0] idle_cycles;
+  // Rate watchdog, armed from the window gate's rise until the capture
+  // A gap of 32 cycles (2 us) between progress pulses trips it. The slowest legal oscillator,
+  // 0.6 MHz less the chopped mode's 4 % (1.736 us), gives gaps of 28 cycles, and 29 when a
+  // first stage resolves late. The count of idle cycles runs outside the window too, so an
+  // outage that began before the gate rose counts from its start.
+  localparam logic [5:0] STALL_CYCLES = 6'd32;
+  logic [5:0] idle_cycles;
 
-  wire watched = (phase == WINDOW && ack_seen) || phase == WINDOW_FALL;
+  wire watched = phase == WINDOW || phase == WINDOW_FALL;
   wire stalled = watched && idle_cycles == STALL_CYCLES;
 
   always_ff @(posedge CLK or negedge clk_reset_n)
-    if (!clk_reset_n) idle_cycles <= 5'd1;
-    else if (!watched || progress) idle_cycles <= 5'd1;
-    else idle_cycles <= idle_cycles + 5'd1;
+    if (!clk_reset_n) idle_cycles <= 6'd1;
+    else if (progress) idle_cycles <= 6'd1;
+    else if (idle_cycles != STALL_CYCLES) idle_cycles <= idle_cycles + 6'd1;
 
   always_ff @(posedge CLK or negedge clk_reset_n)
     if (!clk_reset_n) begin
@@ -103,7 +105,6 @@ module thermo_counter (
       gate <= 1'b0;
       phase_timer <= '0;
       window_timer <= '0;
-      edge_limit <= '0;
       ack_seen <= 1'b0;
       COUNT <= '0;
       DONE <= 1'b0;
@@ -146,7 +147,6 @@ module thermo_counter (
             phase_timer <= '0;
             window_timer <= '0;
             ack_seen <= 1'b0;
-            edge_limit <= {phase_timer, 1'b0} + 12'd4;
           end else if (timed_out) begin
             phase <= IDLE;
             phase_timer <= '0;
@@ -155,14 +155,11 @@ module thermo_counter (
             DONE <= 1'b1;
           end
 
-        // Both edges of the window's acknowledge must also come within twice the probe's
-        // fall delay. An oscillator that stalls just before the window, or stalls in it and
-        // restarts after the gate falls, would otherwise give a short count without ERR.
+        // The acknowledge must also rise within the phase timeout or the window.
         WINDOW: begin
           window_timer <= window_timer + 16'd1;
           if (ack) ack_seen <= 1'b1;
-          if (stalled || (!ack_seen && !ack &&
-              (timed_out || {1'b0, phase_timer} == edge_limit || window_timer == window_last))) begin
+          if (stalled || (!ack_seen && !ack && (timed_out || window_timer == window_last))) begin
             phase <= IDLE;
             gate <= 1'b0;
             phase_timer <= '0;
@@ -176,8 +173,8 @@ module thermo_counter (
           end
         end
 
-        // osc_count has been still since the copy fell, so it is read here without a
-        // synchroniser. The path from osc_count to COUNT is a false path.
+        // osc_count has been still for at least two CLK cycles since the copy fell, so it is
+        // read here without a synchroniser. The SDC bounds its path to COUNT to one cycle.
         WINDOW_FALL:
           if (!ack && !stalled) begin
             phase <= IDLE;
@@ -185,7 +182,7 @@ module thermo_counter (
             COUNT <= osc_count;
             ERR <= 1'b0;
             DONE <= 1'b1;
-          end else if (stalled || timed_out || {1'b0, phase_timer} == edge_limit) begin
+          end else if (stalled || timed_out) begin
             phase <= IDLE;
             phase_timer <= '0;
             COUNT <= '0;

@@ -44,18 +44,23 @@ class WorstSlack(unittest.TestCase):
         for logs in (("timing_slow.log", "timing_fast.log"), ("timing_fast.log", "timing_slow.log")):
             self.assertEqual(call("worst_slack", "setup", *logs), (0, "45.6605"))
             self.assertEqual(call("worst_slack", "hold", *logs), (0, "0.0918"))
+            self.assertEqual(call("worst_slack", "count", *logs), (0, "60.9876"))
 
     def test_negative_wins(self):
         for logs in (("timing_slow.log", "timing_negative.log"), ("timing_negative.log", "timing_slow.log")):
             self.assertEqual(call("worst_slack", "setup", *logs), (0, "-1.2500"))
+            self.assertEqual(call("worst_slack", "count", *logs), (0, "-0.7500"))
 
     def test_garbled(self):
         self.assertNotEqual(call("worst_slack", "setup", "timing_slow.log", "timing_garbled.log")[0], 0)
         self.assertNotEqual(call("worst_slack", "hold", "timing_garbled.log", "timing_slow.log")[0], 0)
+        self.assertNotEqual(call("worst_slack", "count", "timing_slow.log", "timing_garbled.log")[0], 0)
 
     def test_missing(self):
         self.assertNotEqual(call("worst_slack", "setup", "timing_slow.log", "missing.log")[0], 0)
         self.assertNotEqual(call("worst_slack", "hold")[0], 0)
+        self.assertNotEqual(call("worst_slack", "count", "timing_no_count.log", "timing_slow.log")[0], 0)
+        self.assertNotEqual(call("worst_slack", "count", "timing_slow.log", "timing_no_count.log")[0], 0)
 
 
 if __name__ == "__main__":

@@ -3,15 +3,19 @@
 // failures, unknown_outputs and done_total, the count of DONE pulses seen.
 
 real osc_period = 500.0;
+real osc_stretch = 0.0;
 bit osc_on = 1'b0;
 realtime osc_started = 0;
 
 always begin : osc_pulses
+  real stretch;
   wait (osc_on);
   OSC = 1'b1;
   #(OSC_WIDTH);
   OSC = 1'b0;
-  #(osc_period - OSC_WIDTH);
+  stretch = osc_stretch;
+  osc_stretch = 0.0;
+  #(osc_period - OSC_WIDTH + stretch);
 end
 
 task automatic osc_start(input real period);
@@ -20,8 +24,15 @@ task automatic osc_start(input real period);
   osc_on = 1'b1;
 endtask
 
+// stretches the next low time, so that two edges come one period and the stall apart
+task automatic osc_stall(input real stall);
+  osc_stretch = stall;
+  wait (osc_stretch == 0.0);
+endtask
+
 task automatic osc_stop;
   osc_on = 1'b0;
+  osc_stretch = 0.0;
   disable osc_pulses;
   OSC = 1'b0;
 endtask

@@ -4,8 +4,8 @@
 module tb_thermo_counter;
 
   localparam real CLK_PERIOD = 62.5;
-  localparam real OSC_WIDTH = 6.0;
-  localparam real SIM_LIMIT = 200.0e6;
+  localparam real OSC_WIDTH = 3.0;
+  localparam real SIM_LIMIT = 400.0e6;
 
   logic CLK = 1'b0;
   logic RST_N = 1'b1;
@@ -31,7 +31,9 @@ module tb_thermo_counter;
   endfunction
 
   // Every DONE is checked here. A result without ERR must carry f x window within one
-  // count, and the oscillator must have run for at least a whole window before it.
+  // count, less the counts that a deliberate stall below the watchdog's limit may cost,
+  // and the oscillator must have run for at least a whole window before it.
+  real allowed_loss = 0.0;
   logic [15:0] done_count;
   logic done_err;
   logic [15:0] previous_count = '0;
@@ -56,8 +58,9 @@ module tb_thermo_counter;
       end else begin
         check(osc_on && $realtime - osc_started >= window_cycles() * CLK_PERIOD,
               $sformatf("DONE without ERR after the oscillator was stopped (COUNT %0d)", COUNT));
-        check(COUNT >= nominal_count() - 1.0 && COUNT <= nominal_count() + 1.0,
-              $sformatf("COUNT %0d, expected %0.2f +/- 1", COUNT, nominal_count()));
+        check(COUNT >= nominal_count() - 1.0 - allowed_loss && COUNT <= nominal_count() + 1.0,
+              $sformatf("COUNT %0d, expected %0.2f +/- 1 (less %0.2f)", COUNT, nominal_count(),
+                        allowed_loss));
       end
     end
 
@@ -69,8 +72,6 @@ module tb_thermo_counter;
                  COUNT, DONE, ERR);
       unknown_outputs++;
     end
-
-  // Waits for the next DONE, at most the given number of CLK cycles
 
   task automatic wait_cycles(input int cycles);
     repeat (cycles) @(negedge CLK);
@@ -253,21 +254,151 @@ module tb_thermo_counter;
     expect_good(tries, name);
   endtask
 
+  // Waits for the next gate rise that opens a window, past any probes
+  task automatic wait_window_rise(input string label);
+    int rises = 0;
+    do begin
+      @(posedge dut.gate);
+      #1;
+      rises++;
+    end while (dut.phase != dut.WINDOW && rises < 8);
+    check(dut.phase == dut.WINDOW, {label, ": no window gate within 8 gate rises"});
+  endtask
+
+  // Two outages: the first inside a window and caught, then the oscillator back for about
+  // 1 us, and the second from the rise of the next window's gate. The second must end its
+  // conversion with ERR as well, whatever the first left behind.
+  task automatic outage_pair(input bit short_window, input real period, input real first,
+                             input real second);
+    bit seen;
+    realtime stopped;
+    string name = $sformatf("outages of %0.0f and %0.0f us at %0.2f MHz, window %0d",
+                            first / 1000.0, second / 1000.0, 1000.0 / period,
+                            short_window ? 256 : 65536);
+    start_good(short_window, period, name);
+    wait_window_gate;
+    #(window_cycles() * CLK_PERIOD / 2.0);
+    osc_stop;
+    stopped = $realtime;
+    wait_done(40, seen);
+    check(seen && done_err === 1'b1, {name, ": first outage gave no DONE with ERR"});
+    #(stopped + first - $realtime);
+    osc_start(period);
+    wait_window_rise(name);
+    osc_stop;
+    fork
+      begin
+        #(second);
+        osc_start(period);
+      end
+    join_none
+    wait_done(window_cycles() + 4 * timeout_cycles(), seen);
+    check(seen && done_err === 1'b1,
+          $sformatf("%s: second outage gave DONE with ERR %b and COUNT %0d", name, done_err,
+                    done_count));
+    wait fork;
+    expect_good(4 + int'(second / (timeout_cycles() * CLK_PERIOD)), name);
+  endtask
+
+  // Stalls that the watchdog cannot see. Two OSC edges D apart reach the CLK domain
+  // floor(D / CLK_PERIOD) or one more cycles apart, and a gap of STALL_CYCLES trips the
+  // watchdog. So a stall beyond one period is never seen up to STALL_CYCLES - 1 cycles less
+  // the period, always seen from STALL_CYCLES cycles less the period, and in between the
+  // edges' phase against CLK decides. In silicon a first stage that resolves late can move
+  // either bound by one more cycle.
+  function automatic real stall_never_seen(input real period, input int late);
+    return (dut.STALL_CYCLES - 1 - late) * CLK_PERIOD - period;
+  endfunction
+
+  function automatic real stall_always_seen(input real period, input int late);
+    return (dut.STALL_CYCLES + late) * CLK_PERIOD - period;
+  endfunction
+
+  task automatic stall_table;
+    real frequencies[7] = '{0.6, 1.0, 1.34, 2.0, 3.0, 4.0, 5.0};
+    $display("stall bound, a stall being the time beyond one period between two OSC edges");
+    $display("   MHz   never seen up to (us)   always seen from (us)   counts lost below it");
+    $display("         in RTL    in silicon    in RTL    in silicon    in RTL    in silicon");
+    foreach (frequencies[i]) begin
+      real period = 1000.0 / frequencies[i];
+      $display("  %4.2f    %6.3f    %6.3f        %6.3f    %6.3f        %5.2f     %5.2f",
+               frequencies[i], stall_never_seen(period, 0) / 1000.0,
+               stall_never_seen(period, 1) / 1000.0, stall_always_seen(period, 0) / 1000.0,
+               stall_always_seen(period, 1) / 1000.0,
+               stall_always_seen(period, 0) / period, stall_always_seen(period, 1) / period);
+    end
+  endtask
+
+  // One stall in the middle of a short window, with the oscillator started at the given
+  // eighth of a CLK cycle, so that the stalled edge meets CLK at another phase each time
+  real largest_loss;
+
+  task automatic single_stall(input real period, input real stall, input int eighth,
+                              output bit caught);
+    bit seen;
+    string name = $sformatf("stall of %0.1f ns at %0.2f MHz, phase %0d/8", stall,
+                            1000.0 / period, eighth);
+    osc_stop;
+    @(negedge CLK);
+    #(eighth * CLK_PERIOD / 8.0);
+    osc_start(period);
+    START = 1'b1;
+    apply_reset(1'b1);
+    wait_done(window_cycles() + 6 * timeout_cycles(), seen);
+    check(seen && done_err === 1'b0, {name, ": no good conversion after reset"});
+    wait_window_gate;
+    #(window_cycles() * CLK_PERIOD / 2.0);
+    allowed_loss = stall / period;
+    osc_stall(stall);
+    wait_done(window_cycles() + timeout_cycles(), seen);
+    check(seen, {name, ": no DONE"});
+    caught = done_err;
+    if (seen && !done_err && nominal_count() - done_count > largest_loss)
+      largest_loss = nominal_count() - done_count;
+    allowed_loss = 0.0;
+  endtask
+
+  // Stalls just under the lower bound, halfway between the bounds and just over the upper
+  // one, at eight phases each. Every DONE without ERR is held to f x window less the
+  // stall's counts by the check above.
+  task automatic stall_bounds(input real period);
+    bit caught;
+    real never = stall_never_seen(period, 0), always_seen = stall_always_seen(period, 0);
+    int under = 0, between = 0, over = 0;
+    largest_loss = 0.0;
+    for (int eighth = 0; eighth < 8; eighth++) begin
+      single_stall(period, never - 1.0, eighth, caught);
+      under += caught;
+      single_stall(period, (never + always_seen) / 2.0, eighth, caught);
+      between += caught;
+      single_stall(period, always_seen + 1.0, eighth, caught);
+      over += caught;
+    end
+    $display("stalls at %0.2f MHz, ERR in: %0d of 8 at %0.1f ns, %0d of 8 at %0.1f ns, %0d of 8 at %0.1f ns; without ERR at most %0.2f counts short, allowed 1 + %0.2f",
+             1000.0 / period, under, never - 1.0, between, (never + always_seen) / 2.0, over,
+             always_seen + 1.0, largest_loss, always_seen / period);
+    check(under == 0, $sformatf("%0d of 8 stalls just under %0.1f ns at %0.2f MHz gave ERR",
+                                under, never, 1000.0 / period));
+    check(over == 8, $sformatf("%0d of 8 stalls just over %0.1f ns at %0.2f MHz gave ERR",
+                               over, always_seen, 1000.0 / period));
+  endtask
+
   // Slowest legal rate: the watchdog must stay quiet, with its longest gap close below
-  // the threshold
+  // the threshold. One cycle is kept free for a first stage that resolves late in silicon.
   int longest_idle = 0;
 
   always @(negedge CLK)
     if (dut.watched === 1'b1 && dut.idle_cycles > longest_idle) longest_idle = dut.idle_cycles;
 
   task automatic slowest_rate(input bit short_window, input real period, input int conversions);
+    int shortest = int'($floor(period / CLK_PERIOD));
     longest_idle = 0;
     back_to_back(short_window, period, conversions);
-    $display("slowest rate at %0.3f MHz, window %0d: longest gap %0d cycles", 1000.0 / period,
-             window_cycles(), longest_idle);
-    check(longest_idle >= 26 && longest_idle < dut.STALL_CYCLES,
-          $sformatf("slowest rate, window %0d: longest gap %0d cycles, expected 26 to %0d",
-                    window_cycles(), longest_idle, dut.STALL_CYCLES - 1));
+    $display("slowest rate at %0.3f MHz, window %0d, %0d conversions: longest gap %0d cycles, limit %0d",
+             1000.0 / period, window_cycles(), conversions, longest_idle, dut.STALL_CYCLES);
+    check(longest_idle >= shortest && longest_idle + 1 < dut.STALL_CYCLES,
+          $sformatf("slowest rate, window %0d: longest gap %0d cycles, expected %0d to %0d",
+                    window_cycles(), longest_idle, shortest, dut.STALL_CYCLES - 2));
   endtask
 
   // Below the legal rate every window ends with ERR
@@ -316,6 +447,8 @@ module tb_thermo_counter;
     check(seen && done_err === 1'b0, "reset mid-window: no good conversion after reset");
   endtask
 
+  real osc_periods[2] = '{500.0, 1.0e3 / 1.34};
+
   // Power-on reset as an edge, so the asynchronous clears fire
   initial begin
     #0.5;
@@ -363,6 +496,25 @@ module tb_thermo_counter;
     slowest_rate(1'b1, 1700.0, 4);
     slowest_rate(1'b0, 1700.0, 2);
     below_rate(1950.0);
+
+    // outage pairs, the second from a window gate's rise
+    for (int window = 0; window < 2; window++)
+      foreach (osc_periods[i]) begin
+        outage_pair(window == 0, osc_periods[i], 30.0e3, 45.0e3);
+        outage_pair(window == 0, osc_periods[i], 40.0e3, 50.0e3);
+        outage_pair(window == 0, osc_periods[i], 60.0e3, 55.0e3);
+      end
+
+    // 0.6 MHz less the chopped mode's 4 %, the slowest legal oscillator
+    slowest_rate(1'b1, 1.0e3 / 0.576, 40);
+    slowest_rate(1'b0, 1.0e3 / 0.576, 4);
+
+    outage(1'b1, 200.0, 3.0e3, 2.5e3, "2.5 us outage at 5 MHz");
+    outage(1'b0, 200.0, 2.0e6, 2.5e3, "2.5 us outage at 5 MHz");
+
+    stall_table;
+    stall_bounds(1.0e3 / 0.6);
+    stall_bounds(200.0);
 
     $display("conversions checked: %0d", done_total);
     $display("failures = %0d", failures);

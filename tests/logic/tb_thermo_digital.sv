@@ -6,7 +6,7 @@ module tb_thermo_digital;
   `include "thermo_curvature.svh"
 
   localparam real CLK_PERIOD = 62.5;
-  localparam real OSC_WIDTH = 6.0;
+  localparam real OSC_WIDTH = 3.0;
   localparam real SIM_LIMIT = 100.0e6;
   localparam int CONVERT_CYCLES = 53;
 
@@ -68,19 +68,47 @@ module tb_thermo_digital;
     return t_out;
   endfunction
 
+  // The page's integer algorithm, step by step, with floor divisions as arithmetic shifts
+  function automatic longint limit(input longint value, input longint low, input longint high);
+    return value < low ? low : value > high ? high : value;
+  endfunction
+
+  function automatic int page_temp(input int count, input int offset, input int gain);
+    longint d, p, l, a, h, s, q, b, e, u, r;
+    d = count - offset;
+    p = d * gain;
+    l = limit(p >>> 7, -(64'sd1 <<< 22), (64'sd1 <<< 22) - 1);
+    a = l >>> 5;
+    h = a - 32000;
+    s = a * h;
+    q = s >>> 12;
+    b = q * CURVATURE;
+    e = b >>> 15;
+    u = l + e - 327680;
+    r = (u + 32) >>> 6;
+    return int'(limit(r, -32768, 32767));
+  endfunction
+
   real worst_error = 0.0;
   int temps_checked = 0;
+  int temps_differing = 0;
 
   task automatic check_temp(input int count, input int offset, input int gain,
                             input logic [15:0] temp, input string where);
     real expected = expected_temp(count, offset, gain);
     real error = real'($signed(temp)) - expected;
+    int exact = page_temp(count, offset, gain);
     if (error < 0.0) error = -error;
     if (error > worst_error) worst_error = error;
     temps_checked++;
     check(!$isunknown(temp) && error < 1.0,
           $sformatf("%s: COUNT %0d, TRIM_OFFSET %0d, TRIM_GAIN %0d: TEMP %0d, expected %0.3f",
                     where, count, offset, gain, $signed(temp), expected));
+    if ($isunknown(temp) || $signed(temp) != exact) begin
+      temps_differing++;
+      check(1'b0, $sformatf("%s: COUNT %0d, TRIM_OFFSET %0d, TRIM_GAIN %0d: TEMP %0d, the page's algorithm gives %0d",
+                            where, count, offset, gain, $signed(temp), exact));
+    end
   endtask
 
   // Conversion block sweeps
@@ -338,9 +366,10 @@ module tb_thermo_digital;
           "outputs not cleared by RST_N");
     reset_applied = 1'b1;
 
+    check(page_temp(9000, 6050, 32125) == 6416, "the page's worked example does not give 6416");
     conversion_sweeps;
-    $display("conversion block: %0d conversions, worst error %0.3f LSB", temps_checked,
-             worst_error);
+    $display("conversion block: %0d conversions, worst error %0.3f LSB, %0d differ from the page's algorithm",
+             temps_checked, worst_error, temps_differing);
 
     conversions(1'b0, 677.0, 6050, 10130, 1);
     conversions(1'b0, 512.0, 6050, 10130, 2);
@@ -351,7 +380,8 @@ module tb_thermo_digital;
     errors;
     reset_in_conversion;
 
-    $display("conversions checked: %0d, worst error %0.3f LSB", temps_checked, worst_error);
+    $display("conversions checked: %0d, worst error %0.3f LSB, %0d differ from the page's algorithm",
+             temps_checked, worst_error, temps_differing);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
