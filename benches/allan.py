@@ -331,6 +331,51 @@ def measure(folder):
     return figures
 
 
+def sigma_y_at(folder, taus):
+    """Allan deviation of the fractional frequency at each tau, from the files and terms of measure().
+
+    The comparator's white density is read in measure()'s band whatever tau is, and the jitter term's
+    variance scales as 1/tau.
+    """
+    folder = Path(folder)
+    op = read_values(folder / "noise_op.txt", OP_NAMES)
+    current, vref = op["iramp_ua"] * 1e-6, op["vref_v"]
+    if not current > 0 or not vref > 0:
+        raise BenchError(f"no current into RAMP ({op['iramp_ua']:g} uA) or no VREF ({vref:g} V)")
+
+    ramp = read_columns(folder / "noise_ramp.dat")
+    check_densities(ramp, "noise_ramp.dat")
+    ramp_devices = device_spectra(ramp)
+    check_sum(ramp, ramp_devices, "noise_ramp.dat")
+    ramp_slope = low_slope(ramp["frequency"], ramp["onoise_spectrum"] ** 2)
+
+    comparator = read_columns(folder / "noise_cmp.dat")
+    check_densities(comparator, "noise_cmp.dat")
+    if np.any(comparator["inoise_spectrum"] <= 0):
+        raise BenchError("noise_cmp.dat: the input-referred noise is not positive")
+    gain = comparator["onoise_spectrum"] / comparator["inoise_spectrum"]
+    check_sum(comparator, device_spectra(comparator), "noise_cmp.dat")
+    cmp_flicker = [power / gain**2 for power in device_spectra(comparator, flicker_only=True).values()]
+    flicker_total = sum(cmp_flicker)
+    cmp_slope = low_slope(comparator["frequency"], flicker_total)
+
+    level = op["vdd_v"] / 2
+    low, high = read_columns(folder / "noise_osc_low.dat"), read_columns(folder / "noise_osc_high.dat")
+    freq = (frequency(low["time"], low["v(osc)"], level) + frequency(high["time"], high["v(osc)"], level)) / 2
+    white = white_density(comparator["frequency"], comparator["inoise_spectrum"] ** 2, flicker_total)
+    bandwidth = noise_bandwidth(comparator["frequency"], gain)
+
+    deviations = []
+    for tau in taus:
+        ramp_weights = allan_weights(ramp["frequency"], tau, ramp_slope)
+        cmp_weights = allan_weights(comparator["frequency"], tau, cmp_slope)
+        variance = sum(float(ramp_weights @ power) for power in ramp_devices.values()) / current**2
+        variance += sum(float(cmp_weights @ power) for power in cmp_flicker) / vref**2
+        variance += jitter_variance(white, bandwidth, freq, vref, current, op["temp_c"], tau)
+        deviations.append(math.sqrt(variance))
+    return deviations
+
+
 def main(argv):
     folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
     if not folder:

@@ -77,7 +77,7 @@ set wr_singlescale
 set wr_vecnames
 
 * current noise into RAMP, per device
-noise v(iout) vhold dec 20 0.1 100Meg 1
+noise v(iout) vhold dec 20 0.1 1G 1
 setplot previous
 wrdata noise_ramp.dat all
 destroy all
@@ -85,7 +85,7 @@ destroy all
 * comparator, input-referred to INP
 * The output is the first stage's D2, because with both inputs at VREF the output stage sits at a rail.
 * The second stage's noise, divided by the first stage's gain of about 36, is left out.
-noise v(xcmp.d2) vinp dec 20 0.1 100Meg 1
+noise v(xcmp.d2) vinp dec 20 0.1 1G 1
 setplot previous
 wrdata noise_cmp.dat all
 destroy all

@@ -1,33 +1,53 @@
 `timescale 1ns / 1ps
 
 // Real-number model of the temperature sensor macro for chip-level simulation.
-// The bias gives a ramp current that is quadratic in temperature, and the oscillator needs
-// the ramp charge C VREF plus a dead-time charge for every period, so f = I / (C VREF + Q_dead).
-// Every window draws a fractional frequency error from the corner's Allan deviation, and the
-// counter counts the oscillator's phase over the window from a random start phase.
+// The bias gives a ramp current that is cubic in temperature, and every period needs the
+// ramp charge C VREF plus a dead time that follows the current at the bias diode node, so
+// f = I_ramp / (C VREF + I_ramp t_dead). The oscillator's phase is the integral of f with its
+// white and flicker frequency noise, updated at every change of an input, and both COUNT and
+// OSC_OUT are read from that phase.
 
 // parameter sets of the corners, typical by default
 `include "thermo_model_corners.svh"
 
 module thermo_model #(
-    // ramp current, I(T) = I27 (1 + a (T - 27) + b (T - 27)^2)
+    // ramp current in normal mode, I(T) = I27 (1 + a dT + b dT^2 + c dT^3) with dT = T - 27
     parameter real CURRENT_27 = `THERMO_TT_CURRENT_27,
     parameter real CURRENT_LINEAR = `THERMO_TT_CURRENT_LINEAR,
     parameter real CURRENT_QUADRATIC = `THERMO_TT_CURRENT_QUADRATIC,
+    parameter real CURRENT_CUBIC = `THERMO_TT_CURRENT_CUBIC,
 
-    // charge per period: the ramp capacitor's C, and Q_dead(T) = Q27 (1 + a (T - 27) + b (T - 27)^2)
+    // ramp current against the current at the bias diode node, I_ramp = gain I_VBP + offset
+    parameter real MIRROR_GAIN = `THERMO_TT_MIRROR_GAIN,
+    parameter real MIRROR_OFFSET = `THERMO_TT_MIRROR_OFFSET,
+
+    // charge per period: C VREF, and t_dead = Q_dead(T) / I_VBP + t0(T) + t_1uA(T) sqrt(1 uA / I_VBP)
+    // Q_dead and t_1uA are given like the current, t0 in s, s/C and s/C^2 about 27 C.
     parameter real RAMP_CAPACITANCE = `THERMO_TT_RAMP_CAPACITANCE,
     parameter real DEAD_CHARGE_27 = `THERMO_TT_DEAD_CHARGE_27,
-    parameter real DEAD_LINEAR = `THERMO_TT_DEAD_LINEAR,
-    parameter real DEAD_QUADRATIC = `THERMO_TT_DEAD_QUADRATIC,
+    parameter real DEAD_CHARGE_LINEAR = `THERMO_TT_DEAD_CHARGE_LINEAR,
+    parameter real DEAD_CHARGE_QUADRATIC = `THERMO_TT_DEAD_CHARGE_QUADRATIC,
+    parameter real DEAD_TIME_27 = `THERMO_TT_DEAD_TIME_27,
+    parameter real DEAD_TIME_LINEAR = `THERMO_TT_DEAD_TIME_LINEAR,
+    parameter real DEAD_TIME_QUADRATIC = `THERMO_TT_DEAD_TIME_QUADRATIC,
+    parameter real DEAD_DELAY_27 = `THERMO_TT_DEAD_DELAY_27,
+    parameter real DEAD_DELAY_LINEAR = `THERMO_TT_DEAD_DELAY_LINEAR,
+    parameter real DEAD_DELAY_QUADRATIC = `THERMO_TT_DEAD_DELAY_QUADRATIC,
 
-    // Allan deviation of the fractional frequency over one full window
-    parameter real ALLAN_DEVIATION = `THERMO_TT_ALLAN_DEVIATION,
+    // fractional frequency change per volt about the supply that the set was fitted at
+    parameter real SUPPLY_NOMINAL = `THERMO_TT_SUPPLY_NOMINAL,
+    parameter real SUPPLY_SLOPE = `THERMO_TT_SUPPLY_SLOPE,
+
+    // white frequency noise, sigma_y^2(tau) = WHITE_NOISE / tau, and the rms fractional error
+    // of each first-order stage of the flicker
+    parameter real WHITE_NOISE = `THERMO_TT_WHITE_NOISE,
+    parameter real FLICKER_NOISE = `THERMO_TT_FLICKER_NOISE,
     parameter int SEED = 1
 ) (
     input  real         TEMP_C,       // die temperature
+    input  real         VDD_V,        // supply
     input  real         VREF_V,       // ramp reference
-    input  real         IFORCE_A,     // test current, used while TEST_IFORCE is high
+    input  real         IFORCE_A,     // current sunk by the IFORCE pin while TEST_IFORCE is high
     input  logic        CLK,
     input  logic        RST_N,
     input  logic        START,
@@ -42,6 +62,21 @@ module thermo_model #(
 
   localparam real OSC_PULSE_NS = 6.0;
   localparam real TWO_PI = 6.283185307179586;
+  localparam real SUPPLY_LOW = 1.62;
+  localparam real SUPPLY_HIGH = 1.98;
+  localparam int STALL_CYCLES = 32;
+
+  // Besides Q_dead / I_VBP and t0, a part of the dead time scales as 1/sqrt(I_VBP), like the
+  // comparator's first-stage time constant, and is given at this current. With the first two
+  // terms alone, fitted at 1 and 5 uA, the model ran 0.1 to 0.4 % fast at the bias's own current.
+  localparam real DEAD_DELAY_CURRENT = 1.0e-6;
+
+  // Flicker is a sum of first-order stages with equal variance and time constants spaced
+  // evenly in log from the shortest to the longest, which gives a 1/f spectrum between them.
+  // The model bench computes the same stages' Allan deviation when it sets FLICKER_NOISE.
+  localparam int FLICKER_STAGES = 6;
+  localparam real FLICKER_SHORTEST_S = 16.0e-6;
+  localparam real FLICKER_LONGEST_S = 1.0;
 
   int seed = SEED;
 
@@ -58,52 +93,160 @@ module thermo_model #(
     return $sqrt(-2.0 * $ln(u1)) * $cos(TWO_PI * u2);
   endfunction
 
-  // sensor and oscillator
-  function automatic real ramp_current(input real temp_c);
+  // Sensor and oscillator
+  function automatic real about_27(input real value_27, input real linear, input real quadratic,
+                                   input real cubic, input real temp_c);
     real dt;
     dt = temp_c - 27.0;
-    return CURRENT_27 * (1.0 + CURRENT_LINEAR * dt + CURRENT_QUADRATIC * dt * dt);
+    return value_27 * (1.0 + dt * (linear + dt * (quadratic + dt * cubic)));
   endfunction
 
-  function automatic real dead_charge(input real temp_c);
-    real dt;
-    dt = temp_c - 27.0;
-    return DEAD_CHARGE_27 * (1.0 + DEAD_LINEAR * dt + DEAD_QUADRATIC * dt * dt);
-  endfunction
-
-  // Frequency in Hz, or 0 where the oscillator cannot run (no current, VREF missing).
+  // Frequency in Hz without noise, or 0 where the oscillator cannot run.
   function automatic real frequency();
-    real current, charge;
-    current = TEST_IFORCE ? IFORCE_A : ramp_current(TEMP_C);
-    charge = RAMP_CAPACITANCE * VREF_V + dead_charge(TEMP_C);
-    if (current <= 0.0 || VREF_V < 0.1 || charge <= 0.0) return 0.0;
-    return current / charge;
+    real bias, ramp, dt, dead_time, charge, supply;
+    if (TEST_IFORCE === 1'b1) begin
+      bias = IFORCE_A;
+      ramp = MIRROR_GAIN * IFORCE_A + MIRROR_OFFSET;
+    end else begin
+      ramp = about_27(CURRENT_27, CURRENT_LINEAR, CURRENT_QUADRATIC, CURRENT_CUBIC, TEMP_C);
+      bias = (ramp - MIRROR_OFFSET) / MIRROR_GAIN;
+    end
+    if (bias <= 0.0 || ramp <= 0.0 || VREF_V < 0.1) return 0.0;
+
+    dt = TEMP_C - 27.0;
+    dead_time = about_27(DEAD_CHARGE_27, DEAD_CHARGE_LINEAR, DEAD_CHARGE_QUADRATIC, 0.0, TEMP_C) / bias
+              + DEAD_TIME_27 + dt * (DEAD_TIME_LINEAR + dt * DEAD_TIME_QUADRATIC)
+              + about_27(DEAD_DELAY_27, DEAD_DELAY_LINEAR, DEAD_DELAY_QUADRATIC, 0.0, TEMP_C)
+              * $sqrt(DEAD_DELAY_CURRENT / bias);
+    charge = RAMP_CAPACITANCE * VREF_V + ramp * dead_time;
+    supply = 1.0 + SUPPLY_SLOPE * (VDD_V - SUPPLY_NOMINAL);
+    if (charge <= 0.0 || supply <= 0.0) return 0.0;
+    return supply * ramp / charge;
   endfunction
 
-  // fractional frequency error of the present window
-  real window_error = 0.0;
+  // Noise
+  real flicker[FLICKER_STAGES];
 
-  // buffered OSC pulses
+  function automatic real flicker_time_constant(input int stage);
+    return FLICKER_SHORTEST_S
+         * (FLICKER_LONGEST_S / FLICKER_SHORTEST_S) ** (real'(stage) / real'(FLICKER_STAGES - 1));
+  endfunction
+
+  // Advances one stage by dt seconds and returns its integral over that time. The end value
+  // and the integral are drawn together from their exact joint Gaussian, so the result does
+  // not depend on how often the phase is read. Series stand in where x = dt / tau is so small
+  // that the closed forms cancel to rounding.
+  function automatic real flicker_step(input int stage, input real dt);
+    real tau, x, a, b, shape, end_variance, spread, shared, start, z1, z2;
+    tau = flicker_time_constant(stage);
+    x = dt / tau;
+    a = $exp(-x);
+    b = x < 1.0e-4 ? x * (1.0 - x / 2.0 + x * x / 6.0) : 1.0 - a;
+    shape = x < 1.0e-2 ? x * x * x * (2.0 / 3.0 - x / 2.0 + 7.0 * x * x / 30.0 - x * x * x / 12.0)
+                       : 2.0 * x - 3.0 + 4.0 * a - a * a;
+    end_variance = b * (2.0 - b);
+    spread = shape - b * b * b / (2.0 - b);
+    if (spread < 0.0) spread = 0.0;
+
+    start = flicker[stage];
+    z1 = gaussian();
+    z2 = gaussian();
+    flicker[stage] = a * start + FLICKER_NOISE * $sqrt(end_variance) * z1;
+    shared = b * b / $sqrt(end_variance);
+    return start * tau * b + FLICKER_NOISE * tau * (shared * z1 + $sqrt(spread) * z2);
+  endfunction
+
+  function automatic real flicker_now();
+    real sum;
+    sum = 0.0;
+    for (int stage = 0; stage < FLICKER_STAGES; stage++) sum += flicker[stage];
+    return sum;
+  endfunction
+
+  // Phase
+  // phase counts oscillator cycles; an OSC edge falls at every integer.
+  real phase;
+  realtime phase_time = 0.0;
+  real rate = 0.0;
+
+  function automatic void advance();
+    real dt, elapsed;
+    dt = ($realtime - phase_time) * 1.0e-9;
+    if (dt <= 0.0) return;
+    elapsed = dt;
+    if (WHITE_NOISE > 0.0) elapsed += $sqrt(WHITE_NOISE * dt) * gaussian();
+    if (FLICKER_NOISE > 0.0)
+      for (int stage = 0; stage < FLICKER_STAGES; stage++) elapsed += flicker_step(stage, dt);
+    phase += rate * elapsed;
+    phase_time = $realtime;
+  endfunction
+
+  // the phase now, in cycles
+  function automatic real phase_now();
+    advance();
+    return phase;
+  endfunction
+
+  initial begin
+    phase = uniform();
+    for (int stage = 0; stage < FLICKER_STAGES; stage++) flicker[stage] = FLICKER_NOISE * gaussian();
+  end
+
+  // Supply range
+  bit supply_warned = 1'b0;
+
+  function automatic void check_supply();
+    if (VDD_V >= SUPPLY_LOW && VDD_V <= SUPPLY_HIGH) supply_warned = 1'b0;
+    else if (!supply_warned) begin
+      $display("WARNING: %m: VDD_V = %0.3f V at %0.3f ns, outside %0.2f to %0.2f V; the supply law is extrapolated",
+               VDD_V, $realtime, SUPPLY_LOW, SUPPLY_HIGH);
+      supply_warned = 1'b1;
+    end
+  endfunction
+
+  // The first pass sets the rate before any input has been driven, so it does not check
+  // the supply; a conversion's start does.
+  always begin : rate_updates
+    advance();
+    rate = frequency();
+    @(TEMP_C or VDD_V or VREF_V or IFORCE_A or TEST_IFORCE);
+    check_supply();
+  end
+
+  // Buffered OSC pulses
+  // The wait to the next edge assumes the present rate and flicker, so a noise draw can leave
+  // the phase just short of the edge; the loop then waits again for the rest.
+  real next_edge = 1.0;
+
   always begin : osc_pulses
-    real hz;
-    hz = frequency() * (1.0 + window_error);
-    if (TEST_OSC && hz > 0.0) begin
-      OSC_OUT = 1'b1;
-      #(OSC_PULSE_NS);
-      OSC_OUT = 1'b0;
-      #(1.0e9 / hz - OSC_PULSE_NS);
+    real wait_ns;
+    OSC_OUT = 1'b0;
+    if (TEST_OSC === 1'b1 && rate > 0.0) begin
+      advance();
+      if (phase >= next_edge) begin
+        OSC_OUT = 1'b1;
+        #(OSC_PULSE_NS);
+        OSC_OUT = 1'b0;
+        advance();
+        next_edge = $floor(phase) + 1.0;
+      end else begin
+        wait_ns = 1.0e9 * (next_edge - phase) / (rate * (1.0 + flicker_now()));
+        #(wait_ns > 0.001 ? wait_ns : 0.001);
+      end
     end else begin
-      OSC_OUT = 1'b0;
-      @(TEST_OSC or TEMP_C or VREF_V or IFORCE_A or TEST_IFORCE);
+      @(TEST_OSC or rate);
+      advance();
+      next_edge = $floor(phase) + 1.0;
     end
   end
 
   // Counter
-  // The window is counted in CLK cycles as in the logic, and its length in time is taken
+  // The window is counted in CLK cycles as in the logic, and COUNT is the number of OSC edges
   // between its first and last CLK edge. A handshake phase lasts two OSC periods plus the
-  // synchroniser's CLK cycles. A stopped oscillator gives DONE with ERR and COUNT = 0
-  // after the logic's timeout.
+  // synchroniser's CLK cycles. A stopped oscillator gives DONE with ERR and COUNT = 0, after
+  // the logic's timeout before the window or its rate watchdog inside it.
   logic reset_meta, reset_n;
+  realtime window_start, window_end;
 
   always_ff @(posedge CLK or negedge RST_N)
     if (!RST_N) {reset_meta, reset_n} <= 2'b00;
@@ -118,41 +261,49 @@ module thermo_model #(
   endfunction
 
   always begin : conversions
-    int window_cycles, timeout_cycles;
-    real start_time, clk_period_ns, hz, phase, edges;
+    int window_cycles, timeout_cycles, stalled;
+    real start_time, clk_period_ns, first_phase, edges;
 
     COUNT <= '0;
     DONE <= 1'b0;
     ERR <= 1'b0;
-    window_error = 0.0;
     wait (reset_n === 1'b1);
 
     forever begin
       @(posedge CLK);
       DONE <= 1'b0;
       if (START) begin
+        check_supply();
         window_cycles = TEST_SHORT ? 256 : 65536;
         timeout_cycles = TEST_SHORT ? 256 : 1024;
         start_time = $realtime;
         @(posedge CLK);
         clk_period_ns = $realtime - start_time;
-        hz = frequency();
 
-        if (hz <= 0.0) begin
+        if (rate <= 0.0) begin
           wait_cycles(timeout_cycles - 1);
           COUNT <= '0;
           ERR <= 1'b1;
         end else begin
           // probe, then the window
-          wait_cycles(2 * handshake_cycles(hz, clk_period_ns));
-          window_error = ALLAN_DEVIATION * gaussian();
-          phase = uniform();
-          start_time = $realtime;
-          wait_cycles(window_cycles);
-          edges = $floor(phase + hz * (1.0 + window_error) * ($realtime - start_time) * 1.0e-9);
-          wait_cycles(handshake_cycles(hz, clk_period_ns));
-          COUNT <= edges > 65535.0 ? 16'hffff : 16'($rtoi(edges));
-          ERR <= 1'b0;
+          wait_cycles(2 * handshake_cycles(rate, clk_period_ns));
+          window_start = $realtime;
+          first_phase = phase_now();
+          stalled = 0;
+          for (int cycle = 0; cycle < window_cycles && stalled < STALL_CYCLES; cycle++) begin
+            @(posedge CLK);
+            stalled = rate > 0.0 ? 0 : stalled + 1;
+          end
+          window_end = $realtime;
+          edges = $floor(phase_now()) - $floor(first_phase);
+          if (stalled >= STALL_CYCLES) begin
+            COUNT <= '0;
+            ERR <= 1'b1;
+          end else begin
+            wait_cycles(handshake_cycles(rate, clk_period_ns));
+            COUNT <= edges > 65535.0 ? 16'hffff : 16'($rtoi(edges));
+            ERR <= 1'b0;
+          end
         end
         DONE <= 1'b1;
       end

@@ -84,6 +84,7 @@ class Case:
     pole = 20e6
     freq_low = 1.90e6
     freq_high = 1.98e6
+    grid = GRID
 
     def write(self, folder):
         with open(os.path.join(folder, "noise_op.txt"), "w") as out:
@@ -92,25 +93,26 @@ class Case:
                                 ("temp_low_c", self.temp_c - 5), ("temp_high_c", self.temp_c + 5)):
                 out.write(f"{name} = {value:.10e}\n")
 
-        ramp = {"xbias.xpa": {"1overf": self.flicker_current / GRID, "id": np.full(len(GRID), self.white_current)}}
-        write_columns(os.path.join(folder, "noise_ramp.dat"), spectrum_columns(GRID, ramp, 1e-9))
+        grid = self.grid
+        ramp = {"xbias.xpa": {"1overf": self.flicker_current / grid, "id": np.full(len(grid), self.white_current)}}
+        write_columns(os.path.join(folder, "noise_ramp.dat"), spectrum_columns(grid, ramp, 1e-9))
 
-        gain = self.gain_dc / np.sqrt(1 + (GRID / self.pole) ** 2)
-        comparator = {"xcmp.xn1": {"1overf": self.flicker_cmp / GRID * gain**2, "id": self.white_cmp * gain**2}}
-        write_columns(os.path.join(folder, "noise_cmp.dat"), spectrum_columns(GRID, comparator, gain))
+        gain = self.gain_dc / np.sqrt(1 + (grid / self.pole) ** 2)
+        comparator = {"xcmp.xn1": {"1overf": self.flicker_cmp / grid * gain**2, "id": self.white_cmp * gain**2}}
+        write_columns(os.path.join(folder, "noise_cmp.dat"), spectrum_columns(grid, comparator, gain))
 
         for name, freq in (("noise_osc_low.dat", self.freq_low), ("noise_osc_high.dat", self.freq_high)):
             time, volts = square_wave(freq)
             write_columns(os.path.join(folder, name), {"time": time, "v(osc)": volts, "vres": np.full(len(time), 0.15)})
 
-    def expected(self):
-        ramp = (2 * math.log(2) * self.flicker_current + self.white_current / (2 * TAU)) / self.current**2
+    def expected(self, tau=TAU):
+        ramp = (2 * math.log(2) * self.flicker_current + self.white_current / (2 * tau)) / self.current**2
         cmp = 2 * math.log(2) * self.flicker_cmp / self.vref**2
         freq = (self.freq_low + self.freq_high) / 2
         slope_volts = freq * self.vref
         bandwidth = math.pi / 2 * self.pole
         reset = allan.BOLTZMANN * (self.temp_c + KELVIN) * slope_volts / self.current
-        jitter = (self.white_cmp * bandwidth + reset) / slope_volts**2 * freq / TAU
+        jitter = (self.white_cmp * bandwidth + reset) / slope_volts**2 * freq / tau
         slope = (self.freq_high - self.freq_low) / (10 * freq)
         return math.sqrt(ramp + cmp + jitter) / slope, ramp, cmp, jitter
 
@@ -381,6 +383,68 @@ class WholeRun(unittest.TestCase):
         code, figures, _ = run_allan(os.path.join(self.folder, "absent"))
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
+
+
+
+class ShortTau(unittest.TestCase):
+    """sigma_y_at, the Allan deviation at other taus from the same files."""
+
+    short = 2**8 / 16e6
+
+    def setUp(self):
+        self.folder = tempfile.mkdtemp(prefix="allan-")
+        self.case = Case()
+        self.case.grid = np.logspace(-1, 9, 201)
+        self.case.write(self.folder)
+
+    def tearDown(self):
+        shutil.rmtree(self.folder)
+
+    def test_full_window_equals_measure(self):
+        figures = dict(allan.measure(self.folder))
+        self.assertAlmostEqual(allan.sigma_y_at(self.folder, [TAU])[0] / figures["sigma_y"], 1, delta=1e-12)
+
+    def test_known_deviation_at_16_us(self):
+        _, ramp, cmp, jitter = self.case.expected(self.short)
+        short, full = allan.sigma_y_at(self.folder, [self.short, TAU])
+        self.assertAlmostEqual(short**2 / (ramp + cmp + jitter), 1, delta=0.02)
+        # the white terms grow as 1/tau, so the short window is well above the full one
+        _, ramp_full, cmp_full, jitter_full = self.case.expected()
+        self.assertAlmostEqual(full**2 / (ramp_full + cmp_full + jitter_full), 1, delta=0.02)
+        self.assertGreater(short / full, 2)
+
+    def test_jitter_scales_as_one_over_tau(self):
+        noisier = Case()
+        noisier.grid = self.case.grid
+        noisier.white_cmp *= 4
+        folder = tempfile.mkdtemp(prefix="allan-")
+        try:
+            noisier.write(folder)
+            louder = allan.sigma_y_at(folder, [self.short])[0] ** 2
+        finally:
+            shutil.rmtree(folder)
+        base = allan.sigma_y_at(self.folder, [self.short])[0] ** 2
+        _, _, _, jitter = self.case.expected(self.short)
+        _, _, _, jitter_louder = noisier.expected(self.short)
+        self.assertAlmostEqual((louder - base) / (jitter_louder - jitter), 1, delta=0.03)
+
+    def test_grid_that_ends_too_low_fails(self):
+        folder = tempfile.mkdtemp(prefix="allan-")
+        try:
+            Case().write(folder)
+            with self.assertRaises(allan.BenchError):
+                allan.sigma_y_at(folder, [self.short])
+        finally:
+            shutil.rmtree(folder)
+
+    def test_missing_or_garbled_files_fail(self):
+        os.remove(os.path.join(self.folder, "noise_osc_high.dat"))
+        with self.assertRaises(allan.BenchError):
+            allan.sigma_y_at(self.folder, [self.short])
+        with open(os.path.join(self.folder, "noise_op.txt"), "a") as text:
+            text.write("iramp_ua 2.5\n")
+        with self.assertRaises(allan.BenchError):
+            allan.sigma_y_at(self.folder, [TAU])
 
 
 if __name__ == "__main__":

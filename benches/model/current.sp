@@ -1,4 +1,5 @@
-* model current: ramp current of bias and mirror at seven temperatures, RAMP held at mid-ramp
+* model current: ramp current of bias and mirror at seven temperatures, and the mirror's copy
+* of a forced current at -40, 27 and 85 C, RAMP held at mid-ramp
 
 vsup vsup 0 {vdd}
 rsup vsup vsl 2
@@ -11,6 +12,9 @@ xmir VDD VBP VBPC RAMP mirror
 cw1 VBP 0 30f
 cw2 VBPC 0 30f
 cw3 VBP2 0 30f
+
+* tester's current, sunk from the bias diode node while TEST_IFORCE is high
+iforce VBP 0 0
 
 * RAMP sits at half of VREF, the mean of the ramp
 vsense RAMP 0 {vref / 2}
@@ -39,6 +43,30 @@ while k < 7
   let vbpc_v = v(vbpc)
   let vn_v = v(xbias.vn)
   print temp_c iramp_ua vr_mv startup_vgs_mv vbp_v vbpc_v vn_v >> current.txt
+  destroy all
+  let k = k + 1
+end
+
+* mirror's copy in IFORCE mode
+alter vtif dc = $&vdd_c
+let mirror_temps = vector(3)
+let mirror_temps[0] = -40
+let mirror_temps[1] = 27
+let mirror_temps[2] = 85
+let forces = vector(2)
+let forces[0] = 1e-6
+let forces[1] = 5e-6
+let k = 0
+while k < 6
+  let temp_set = mirror_temps[floor(k / 2)]
+  let force = forces[k - 2 * floor(k / 2)]
+  option temp = $&temp_set
+  alter iforce dc = $&force
+  op
+  let temp_c = temp_set
+  let force_ua = force * 1e6
+  let iramp_ua = i(vsense) * 1e6
+  print temp_c force_ua iramp_ua >> mirror.txt
   destroy all
   let k = k + 1
 end

@@ -1,4 +1,5 @@
-* model osc: whole transistor oscillator in normal mode at -40, 27 and 85 C
+* model osc: whole transistor oscillator in normal mode at -40, 27 and 85 C, and at 27 C
+* with 1.62 and 1.98 V
 
 vsup vsup 0 {vdd}
 vtif tifs 0 0
@@ -10,21 +11,35 @@ vtif tifs 0 0
 .csparam vdd_c={vdd}
 
 .control
-let vth = vdd_c / 2
-let temps = vector(3)
+* a tenth of the default reltol, as in the IFORCE runs
+option reltol=1e-4
+let temps = vector(5)
 let temps[0] = -40
 let temps[1] = 27
 let temps[2] = 85
+let temps[3] = 27
+let temps[4] = 27
+let supplies = vector(5)
+let supplies[0] = vdd_c
+let supplies[1] = vdd_c
+let supplies[2] = vdd_c
+let supplies[3] = 1.62
+let supplies[4] = 1.98
 let k = 0
-while k < 3
+while k < 5
   let temp_set = temps[k]
+  let supply = supplies[k]
+  let vth = supply / 2
   option temp = $&temp_set
-  tran 0.5n 20u 0 0.5n
-  meas tran ta when v(osc)=$&vth rise=4
-  meas tran tb when v(osc)=$&vth rise=16
+  alter vsup dc = $&supply
+  * four periods, which the slowest corner (ss at -40 C, about 1 MHz) ends by 6.5 us
+  tran 0.5n 8u 0 0.5n
+  meas tran ta when v(osc)=$&vth rise=2
+  meas tran tb when v(osc)=$&vth rise=6
   let temp_c = temp_set
-  let freq_mhz = 12 / (tb - ta) / 1e6
-  print temp_c freq_mhz >> osc.txt
+  let vdd_v = supply
+  let freq_mhz = 4 / (tb - ta) / 1e6
+  print temp_c vdd_v freq_mhz >> osc.txt
   destroy all
   let k = k + 1
 end

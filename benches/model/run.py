@@ -22,10 +22,27 @@ spec = importlib.util.spec_from_file_location("allan", ROOT / "benches" / "allan
 allan = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(allan)
 
+sys.path.insert(0, str(BENCH))
+import records as model_records  # noqa: E402
+
 CURRENT_TEMPS = (-40.0, -20.0, 0.0, 27.0, 45.0, 65.0, 85.0)
-DEAD_TEMPS = (-40.0, 27.0, 85.0)
+FIT_TEMPS = (-40.0, 27.0, 85.0)
+CHECK_TEMPS = (0.0, 65.0)
+# IFORCE runs: both at every temperature, the middle one at the fit's temperatures only
+FORCED_UA = (1.0, 5.0)
+MIDDLE_UA = 3.0
+SUPPLY_LOW_V, SUPPLY_HIGH_V = 1.62, 1.98
 WINDOW_S = 2**16 / 16e6
+SHORT_WINDOW_S = 2**8 / 16e6
 CONVERSIONS = 200
+
+# the model's t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP)
+DELAY_REFERENCE_A = 1e-6
+
+# flicker stages of the model, as in model/thermo_model.sv
+FLICKER_STAGES = 6
+FLICKER_SHORTEST_S = 16e-6
+FLICKER_LONGEST_S = 1.0
 
 # Bias drop across the resistor, as in the noise bench
 VR_RANGE_MV = allan.VR_RANGE_MV
@@ -155,56 +172,200 @@ def check_temps(records, temps, path):
 
 # ---------------------------------------------------------------- fits
 
-def quadratic_about_27(temps, values):
-    """(v27, a, b) with v(T) = v27 (1 + a (T - 27) + b (T - 27)^2), least squares."""
+def polynomial_about_27(temps, values, degree):
+    """(v27, c1, ..., c_degree) with v(T) = v27 (1 + c1 (T - 27) + ... + c_degree (T - 27)^degree), least squares."""
     temps, values = np.asarray(temps, float), np.asarray(values, float)
-    if len(temps) < 3:
-        raise BenchError("a quadratic needs three points or more")
-    c2, c1, c0 = np.polyfit(temps - 27.0, values, 2)
-    if not c0 > 0:
-        raise BenchError(f"the fitted value at 27 C is {c0:g}, not positive")
-    return float(c0), float(c1 / c0), float(c2 / c0)
+    if len(temps) < degree + 1:
+        raise BenchError(f"a polynomial of degree {degree} needs {degree + 1} points or more")
+    coefficients = np.polyfit(temps - 27.0, values, degree)[::-1]
+    if not coefficients[0] > 0:
+        raise BenchError(f"the fitted value at 27 C is {coefficients[0]:g}, not positive")
+    return (float(coefficients[0]),) + tuple(float(c / coefficients[0]) for c in coefficients[1:])
 
 
-def quadratic_value(fit, temp_c):
-    v27, linear, quadratic = fit
+def polynomial_value(fit, temp_c):
     dt = temp_c - 27.0
-    return v27 * (1.0 + linear * dt + quadratic * dt * dt)
+    return fit[0] * (1.0 + sum(c * dt ** (power + 1) for power, c in enumerate(fit[1:])))
 
 
-def fit_model(current, dead, sigma_y):
-    """Model parameters from the block runs.
+def line_about_27(temps, values):
+    """(v27, slope, curvature) of the quadratic through three points, in absolute units."""
+    temps, values = np.asarray(temps, float), np.asarray(values, float)
+    if len(temps) != 3 or len(set(temps)) != 3:
+        raise BenchError(f"a quadratic through points needs three temperatures, not {list(temps)}")
+    curvature, slope, value = np.polyfit(temps - 27.0, values, 2)
+    return float(value), float(slope), float(curvature)
 
-    current: records of temp_c and iramp_ua. dead: records of temp_c, force_ua, period_ns, ramp_ns, vref_v.
-    C VREF is the forced current times the ramp time, averaged over the three temperatures. Q_dead is
-    what each period needs beyond it, so it also carries the ramp slope's small drift with temperature
-    (about 1% from -40 to 85 C at tt), and the model meets the forced oscillator at all three.
+
+def absolute_value(fit, temp_c):
+    dt = temp_c - 27.0
+    return fit[0] + fit[1] * dt + fit[2] * dt * dt
+
+
+def fit_mirror(records):
+    """(gain, offset) of the ramp current against the forced current, I_ramp = gain I_VBP + offset."""
+    force = np.array([r["force_ua"] for r in records]) * 1e-6
+    ramp = np.array([r["iramp_ua"] for r in records]) * 1e-6
+    if len(set(np.round(force, 12))) < 2:
+        raise BenchError("the mirror's copy needs two forced currents or more")
+    gain, offset = np.polyfit(force, ramp, 1)
+    if not 0.5 < gain < 2.0:
+        raise BenchError(f"the mirror copies the forced current with a gain of {gain:g}")
+    return float(gain), float(offset)
+
+
+def ramp_current(mirror, bias):
+    gain, offset = mirror
+    return gain * bias + offset
+
+
+def check_forced(record):
+    if not (record["pin_ua"] > 0 and record["period_ns"] > 0 and record["slope_v_per_us"] > 0
+            and record["vref_v"] > 0):
+        raise BenchError(f"IFORCE run at {record['temp_c']:g} C, {record['force_ua']:g} uA: "
+                         f"pin {record['pin_ua']:g} uA, period {record['period_ns']:g} ns, "
+                         f"slope {record['slope_v_per_us']:g} V/us, VREF {record['vref_v']:g} V")
+
+
+def ramp_capacitance(records, mirror):
+    """Mean of the ramp current over the ramp's slope, F."""
+    values = []
+    for record in records:
+        check_forced(record)
+        values.append(ramp_current(mirror, record["pin_ua"] * 1e-6) / (record["slope_v_per_us"] * 1e6))
+    return float(np.mean(values))
+
+
+def dead_time_terms(records, capacitance, mirror):
+    """(Q_dead, t0, t_1uA) from three IFORCE runs at one temperature.
+
+    Each period less its ramp charge's time, C VREF / I_ramp, is Q_dead / I + t0 + t_1uA sqrt(1 uA / I)
+    with I the pin's current, so three currents give all three.
     """
-    current_fit = quadratic_about_27([r["temp_c"] for r in current], [r["iramp_ua"] * 1e-6 for r in current])
-    ramp_charges, period_charges, vrefs = [], [], []
-    for record in dead:
-        force = record["force_ua"] * 1e-6
-        if not force > 0 or not record["period_ns"] > record["ramp_ns"] > 0:
-            raise BenchError(f"dead-time run at {record['temp_c']:g} C: period {record['period_ns']:g} ns, "
-                             f"ramp {record['ramp_ns']:g} ns")
-        ramp_charges.append(force * record["ramp_ns"] * 1e-9)
-        period_charges.append(force * record["period_ns"] * 1e-9)
-        vrefs.append(record["vref_v"])
-    vref = float(np.mean(vrefs))
-    ramp_charge = float(np.mean(ramp_charges))
-    dead_fit = quadratic_about_27([r["temp_c"] for r in dead], [q - ramp_charge for q in period_charges])
-    if not sigma_y >= 0:
-        raise BenchError(f"Allan deviation {sigma_y:g}")
+    if len(records) != 3:
+        raise BenchError(f"{len(records)} IFORCE runs at one temperature, expected 3")
+    rows, rests = [], []
+    for record in records:
+        check_forced(record)
+        bias = record["pin_ua"] * 1e-6
+        ramp_time = capacitance * record["vref_v"] / ramp_current(mirror, bias)
+        rest = record["period_ns"] * 1e-9 - ramp_time
+        if not rest > 0:
+            raise BenchError(f"IFORCE run at {record['temp_c']:g} C: the period {record['period_ns']:g} ns "
+                             f"is not longer than its ramp, {ramp_time * 1e9:g} ns")
+        rows.append([DELAY_REFERENCE_A / bias, 1.0, math.sqrt(DELAY_REFERENCE_A / bias)])
+        rests.append(rest)
+    currents = sorted(row[0] for row in rows)
+    if min(high - low for low, high in zip(currents, currents[1:])) < 1e-3 * currents[-1]:
+        raise BenchError("two IFORCE runs at one temperature have the same current")
+    scaled, fixed, delay = np.linalg.solve(np.array(rows), np.array(rests))
+    return float(scaled * DELAY_REFERENCE_A), float(fixed), float(delay)
+
+
+def fit_model(current, mirror_records, forced, supply_nominal, supply_slope, white, flicker):
+    """Model parameters from the block runs: current, mirror's copy and the IFORCE runs at FIT_TEMPS."""
+    current_fit = polynomial_about_27([r["temp_c"] for r in current], [r["iramp_ua"] * 1e-6 for r in current], 3)
+    mirror = fit_mirror(mirror_records)
+    capacitance = ramp_capacitance(forced, mirror)
+    terms = [dead_time_terms([r for r in forced if r["temp_c"] == temp], capacitance, mirror) for temp in FIT_TEMPS]
+    charge_fit = polynomial_about_27(FIT_TEMPS, [charge for charge, _, _ in terms], 2)
+    fixed_fit = line_about_27(FIT_TEMPS, [fixed for _, fixed, _ in terms])
+    delay_fit = polynomial_about_27(FIT_TEMPS, [delay for _, _, delay in terms], 2)
+    if not white >= 0 or not flicker >= 0:
+        raise BenchError(f"noise levels {white:g} and {flicker:g}")
     return {
         "CURRENT_27": current_fit[0],
         "CURRENT_LINEAR": current_fit[1],
         "CURRENT_QUADRATIC": current_fit[2],
-        "RAMP_CAPACITANCE": ramp_charge / vref,
-        "DEAD_CHARGE_27": dead_fit[0],
-        "DEAD_LINEAR": dead_fit[1],
-        "DEAD_QUADRATIC": dead_fit[2],
-        "ALLAN_DEVIATION": sigma_y,
-    }, vref
+        "CURRENT_CUBIC": current_fit[3],
+        "MIRROR_GAIN": mirror[0],
+        "MIRROR_OFFSET": mirror[1],
+        "RAMP_CAPACITANCE": capacitance,
+        "DEAD_CHARGE_27": charge_fit[0],
+        "DEAD_CHARGE_LINEAR": charge_fit[1],
+        "DEAD_CHARGE_QUADRATIC": charge_fit[2],
+        "DEAD_TIME_27": fixed_fit[0],
+        "DEAD_TIME_LINEAR": fixed_fit[1],
+        "DEAD_TIME_QUADRATIC": fixed_fit[2],
+        "DEAD_DELAY_27": delay_fit[0],
+        "DEAD_DELAY_LINEAR": delay_fit[1],
+        "DEAD_DELAY_QUADRATIC": delay_fit[2],
+        "SUPPLY_NOMINAL": supply_nominal,
+        "SUPPLY_SLOPE": supply_slope,
+        "WHITE_NOISE": white,
+        "FLICKER_NOISE": flicker,
+    }
+
+
+def model_frequency(params, temp_c, vref, iforce=None, vdd=None):
+    """The model's frequency law, for the fit's own tests; the bench reads the model's."""
+    gain, offset = params["MIRROR_GAIN"], params["MIRROR_OFFSET"]
+    if iforce is None:
+        ramp = polynomial_value((params["CURRENT_27"], params["CURRENT_LINEAR"], params["CURRENT_QUADRATIC"],
+                                 params["CURRENT_CUBIC"]), temp_c)
+        bias = (ramp - offset) / gain
+    else:
+        bias, ramp = iforce, gain * iforce + offset
+    charge = polynomial_value((params["DEAD_CHARGE_27"], params["DEAD_CHARGE_LINEAR"], params["DEAD_CHARGE_QUADRATIC"]),
+                              temp_c)
+    fixed = absolute_value((params["DEAD_TIME_27"], params["DEAD_TIME_LINEAR"], params["DEAD_TIME_QUADRATIC"]), temp_c)
+    delay = polynomial_value((params["DEAD_DELAY_27"], params["DEAD_DELAY_LINEAR"], params["DEAD_DELAY_QUADRATIC"]),
+                             temp_c)
+    dead_time = charge / bias + fixed + delay * math.sqrt(DELAY_REFERENCE_A / bias)
+    supply = 1.0 + params["SUPPLY_SLOPE"] * ((params["SUPPLY_NOMINAL"] if vdd is None else vdd) - params["SUPPLY_NOMINAL"])
+    return supply * ramp / (params["RAMP_CAPACITANCE"] * vref + ramp * dead_time)
+
+
+def supply_slope(freq_low, freq_high, freq_nominal, low=SUPPLY_LOW_V, high=SUPPLY_HIGH_V):
+    """Fractional frequency change per volt, (f(high) - f(low)) / ((high - low) f(nominal)), signed."""
+    if not (freq_low > 0 and freq_high > 0 and freq_nominal > 0) or not high > low:
+        raise BenchError(f"supply slope from {freq_low:g}, {freq_high:g} and {freq_nominal:g} Hz")
+    return (freq_high - freq_low) / ((high - low) * freq_nominal)
+
+
+# ---------------------------------------------------------------- noise
+
+def flicker_time_constants(stages=FLICKER_STAGES, shortest=FLICKER_SHORTEST_S, longest=FLICKER_LONGEST_S):
+    return shortest * (longest / shortest) ** (np.arange(stages) / (stages - 1))
+
+
+def first_order_allan(tau, time_constant):
+    """Allan variance at tau of a first-order process of unit variance."""
+    x = tau / time_constant
+    return (2 * x - 3 + 4 * math.exp(-x) - math.exp(-2 * x)) / x**2
+
+
+def flicker_allan(tau, time_constants=None):
+    """Allan variance at tau of the model's flicker with a unit rms for each stage."""
+    constants = flicker_time_constants() if time_constants is None else time_constants
+    return sum(first_order_allan(tau, constant) for constant in constants)
+
+
+def noise_levels(sigma_short, sigma_long, tau_short=SHORT_WINDOW_S, tau_long=WINDOW_S):
+    """(WHITE_NOISE, FLICKER_NOISE) that give the Allan deviations sigma_short and sigma_long.
+
+    White frequency noise gives WHITE_NOISE / tau, the flicker FLICKER_NOISE^2 times its stages' sum.
+    """
+    if not (sigma_short > 0 and sigma_long > 0) or not tau_long > tau_short > 0:
+        raise BenchError(f"Allan deviations {sigma_short:g} and {sigma_long:g} at {tau_short:g} and {tau_long:g} s")
+    matrix = np.array([[1 / tau_short, flicker_allan(tau_short)], [1 / tau_long, flicker_allan(tau_long)]])
+    white, flicker_variance = np.linalg.solve(matrix, [sigma_short**2, sigma_long**2])
+    if white < 0 or flicker_variance < 0:
+        raise BenchError(f"no white and flicker level gives {sigma_short:g} at {tau_short:g} s and "
+                         f"{sigma_long:g} at {tau_long:g} s")
+    return float(white), float(math.sqrt(flicker_variance))
+
+
+def allan_from_phase(phases, freq, tau):
+    """Allan deviation from phases in cycles taken every tau at a nominal frequency freq."""
+    phases = np.asarray(phases, float)
+    if len(phases) < 3 or not freq > 0 or not tau > 0:
+        raise BenchError(f"Allan deviation from {len(phases)} phases at {freq:g} Hz, tau {tau:g} s")
+    if not np.all(np.isfinite(phases)) or np.any(np.diff(phases) <= 0):
+        raise BenchError("the phase record does not advance")
+    times = phases / freq
+    second = times[2:] - 2 * times[1:-1] + times[:-2]
+    return float(math.sqrt(np.mean(second**2) / (2 * tau**2)))
 
 
 # ---------------------------------------------------------------- figures
@@ -229,36 +390,28 @@ def relative_error_pct(value, reference):
     return 100.0 * abs(value - reference) / reference
 
 
-def read_model_output(text, conversions, sweep_steps, sweep_conversions):
-    """Frequencies, counts and the quantization sweep that tb_model printed."""
-    freqs, counts, sweep, swept = {}, [], {}, {}
-    ended = False
-    for line in text.split("\n"):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            if words[0] == "frequency" and len(words) == 3:
-                freqs[round(float(words[1]), 3)] = float(words[2])
-            elif words[0] == "count" and len(words) == 3:
-                counts.append(int(words[2]))
-            elif words[0] == "sweep" and len(words) == 4:
-                sweep[int(words[1])] = float(words[3])
-            elif words[0] == "swept" and len(words) == 4:
-                swept.setdefault(int(words[1]), []).append(int(words[3]))
-            elif words[0] == "end" and len(words) == 1:
-                ended = True
-            elif words[0].startswith("ERROR"):
-                raise BenchError(f"model: {line.strip()}")
-        except ValueError:
-            raise BenchError(f"model: unreadable line {line.strip()!r}") from None
-    if not ended:
-        raise BenchError("model: the testbench did not reach its end")
-    if len(counts) != conversions:
-        raise BenchError(f"model: {len(counts)} conversions, expected {conversions}")
-    if sorted(sweep) != list(range(sweep_steps)) or any(len(swept.get(s, [])) != sweep_conversions for s in sweep):
-        raise BenchError("model: the quantization sweep is incomplete")
-    return freqs, counts, sweep, swept
+def worst_error_pct(pairs):
+    """Largest relative error of (model, transistor) pairs, in %."""
+    if not pairs:
+        raise BenchError("no pairs to compare")
+    return max(relative_error_pct(model, reference) for model, reference in pairs)
+
+
+def ramp_integral(steps, start_ns, end_ns):
+    """Cycles of a stepped frequency between two times; steps are (from_ns, to_ns, hz) back to back."""
+    if not steps or not end_ns > start_ns:
+        raise BenchError(f"{len(steps)} ramp steps for a window from {start_ns:g} to {end_ns:g} ns")
+    for (_, end, _), (begin, _, _) in zip(steps, steps[1:]):
+        if abs(begin - end) > 1e-3:
+            raise BenchError(f"the ramp steps leave a gap at {end:g} ns")
+    if steps[0][0] > start_ns or steps[-1][1] < end_ns:
+        raise BenchError(f"the ramp steps from {steps[0][0]:g} to {steps[-1][1]:g} ns do not cover the window")
+    cycles = 0.0
+    for begin, end, hz in steps:
+        if not end > begin or hz < 0:
+            raise BenchError(f"ramp step from {begin:g} to {end:g} ns at {hz:g} Hz")
+        cycles += hz * max(0.0, min(end, end_ns) - max(begin, start_ns)) * 1e-9
+    return cycles
 
 
 def conversion_noise_c(counts, freq, local_slope, window=WINDOW_S):
@@ -270,22 +423,87 @@ def conversion_noise_c(counts, freq, local_slope, window=WINDOW_S):
     return float(np.sqrt(np.mean(errors**2)))
 
 
+def two_sample_noise_c(counts, freq, local_slope, window=WINDOW_S):
+    """Two-sample deviation in C of successive conversions, through the local slope."""
+    expected = freq * window
+    if len(counts) < 2 or not expected > 0 or not local_slope > 0:
+        raise BenchError(f"{len(counts)} counts, expected count {expected:g}, local slope {local_slope:g}")
+    steps = np.diff(np.asarray(counts, float)) / (expected * local_slope)
+    return float(np.sqrt(np.mean(steps**2) / 2))
+
+
 def quantization_rms(sweep, swept, window=WINDOW_S):
     """rms count error of each step of the sweep, without noise."""
     return [float(np.sqrt(np.mean((np.asarray(swept[s], float) - sweep[s] * window) ** 2))) for s in sorted(sweep)]
 
 
-# ---------------------------------------------------------------- the bench
+# ---------------------------------------------------------------- the model in Icarus
 
-def run_model(folder, params, corner_temp, vref, seed, sweep_steps=10, sweep_conversions=20):
-    folder = Path(folder) / "model"
+def read_model_output(text, points, conversions, sweep_steps, sweep_conversions):
+    """Everything that tb_model printed, checked for completeness."""
+    out = {"freqs": [], "counts": [], "sweep": {}, "swept": {}, "ramp_steps": [], "ramp_window": None,
+           "ramp_quiet": False, "allan_rate": None, "allan_short": [], "allan_long": []}
+    ended = False
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith(("ERROR", "WARNING")):
+            raise BenchError(f"model: {line.strip()}")
+        try:
+            if words[0] == "frequency" and len(words) == 6:
+                out["freqs"].append((int(words[1]), float(words[2]), float(words[3]), float(words[4]), float(words[5])))
+            elif words[0] == "count" and len(words) == 3:
+                out["counts"].append(int(words[2]))
+            elif words[0] == "sweep" and len(words) == 4:
+                out["sweep"][int(words[1])] = float(words[3])
+            elif words[0] == "swept" and len(words) == 4:
+                out["swept"].setdefault(int(words[1]), []).append(int(words[3]))
+            elif words[:3] == ["ramp", "noise", "off"]:
+                out["ramp_quiet"] = True
+            elif words[0] == "ramp_step" and len(words) == 4:
+                out["ramp_steps"].append((float(words[1]), float(words[2]), float(words[3])))
+            elif words[0] == "ramp_window" and len(words) == 4:
+                out["ramp_window"] = (float(words[1]), float(words[2]), int(words[3]))
+            elif words[0] == "allan_rate" and len(words) == 2:
+                out["allan_rate"] = float(words[1])
+            elif words[0] in ("allan_short", "allan_long") and len(words) == 3:
+                out[words[0]].append(float(words[2]))
+            elif words[0] == "end" and len(words) == 1:
+                ended = True
+        except ValueError:
+            raise BenchError(f"model: unreadable line {line.strip()!r}") from None
+    if not ended:
+        raise BenchError("model: the testbench did not reach its end")
+    requested = [(mode, round(temp, 3), round(vdd, 3)) for mode, temp, vdd, _ in points]
+    if [(mode, round(temp, 3), round(vdd, 3)) for mode, temp, vdd, _, _ in out["freqs"]] != requested:
+        raise BenchError(f"model: {len(out['freqs'])} frequencies, not the {len(points)} points asked for")
+    if len(out["counts"]) != conversions:
+        raise BenchError(f"model: {len(out['counts'])} conversions, expected {conversions}")
+    if sorted(out["sweep"]) != list(range(sweep_steps)) or \
+            any(len(out["swept"].get(s, [])) != sweep_conversions for s in out["sweep"]):
+        raise BenchError("model: the quantization sweep is incomplete")
+    if not out["ramp_quiet"] or not out["ramp_steps"] or out["ramp_window"] is None:
+        raise BenchError("model: the ramp check is incomplete")
+    if out["allan_rate"] is None or len(out["allan_short"]) < 3 or len(out["allan_long"]) < 3:
+        raise BenchError("model: the phase record is incomplete")
+    return out
+
+
+def run_model(folder, params, corner_temp, vref, seed, points, sweep_steps=10, sweep_conversions=20):
+    folder = Path(folder).resolve() / "model"
     folder.mkdir(parents=True, exist_ok=True)
+    # The model's defaults come from this run's set, not from the committed header.
+    (folder / "thermo_model_corners.svh").write_text(
+        model_records.corners_header({"tt": params}, "this model bench run", "benches/model/run.py"))
+    (folder / "points.txt").write_text(
+        "".join(f"{mode} {temp:.6g} {vdd:.6g} {iforce:.9g}\n" for mode, temp, vdd, iforce in points))
     image = folder / "tb_model"
     options = [f"-Ptb_model.{name}={value:.12g}" for name, value in params.items()]
     options += [f"-Ptb_model.CORNER_TEMP_C={corner_temp:.6g}", f"-Ptb_model.VREF_V={vref:.9g}",
                 f"-Ptb_model.CONVERSIONS={CONVERSIONS}", f"-Ptb_model.SWEEP_STEPS={sweep_steps}",
                 f"-Ptb_model.SWEEP_CONVERSIONS={sweep_conversions}", f"-Ptb_model.SEED={seed}"]
-    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(MODEL.parent), "-o", str(image), *options,
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), *options,
                                str(TESTBENCH), str(MODEL)],
                               capture_output=True, text=True)
     if compiled.returncode != 0:
@@ -294,8 +512,10 @@ def run_model(folder, params, corner_temp, vref, seed, sweep_steps=10, sweep_con
     (folder / "tb_model.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"model: vvp exited with {result.returncode}, see {folder / 'tb_model.log'}")
-    return read_model_output(result.stdout, CONVERSIONS, sweep_steps, sweep_conversions)
+    return read_model_output(result.stdout, points, CONVERSIONS, sweep_steps, sweep_conversions)
 
+
+# ---------------------------------------------------------------- the bench
 
 def read_curvature():
     text = (ROOT / "benches" / "curvature.txt").read_text()
@@ -317,9 +537,10 @@ def bench():
     header = environment("SIGNOFF_HEADER")
     netlist = environment("SIGNOFF_NETLIST")
     corner_temp = float(environment("SIGNOFF_TEMP"))
+    corner_vdd = float(environment("SIGNOFF_VDD"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # ramp current at seven temperatures
+    # ramp current at seven temperatures, and the mirror's copy of a forced current
     run = run_spice(folder, "current", compose(BENCH / "current.sp", header, netlist))
     current = read_records(run / "current.txt",
                            ("temp_c", "iramp_ua", "vr_mv", "startup_vgs_mv", "vbp_v", "vbpc_v", "vn_v"),
@@ -329,65 +550,110 @@ def bench():
         allan.check_bias(record["vr_mv"], f"current.txt at {record['temp_c']:g} C")
         if record["startup_vgs_mv"] >= STARTUP_OFF_MV:
             raise BenchError(f"current.txt at {record['temp_c']:g} C: the start-up device is on")
-    current_fit = quadratic_about_27([r["temp_c"] for r in current], [r["iramp_ua"] * 1e-6 for r in current])
+    mirror = read_records(run / "mirror.txt", ("temp_c", "force_ua", "iramp_ua"), len(FIT_TEMPS) * len(FORCED_UA))
+    check_temps(mirror, [temp for temp in FIT_TEMPS for _ in FORCED_UA], "mirror.txt")
 
-    # dead time, each temperature at its own ramp current
-    forced = {name: quadratic_value(current_fit, temp) for name, temp in
-              zip(("iforce_low", "iforce_mid", "iforce_high"), DEAD_TEMPS)}
-    run = run_spice(folder, "deadtime", compose(BENCH / "deadtime.sp", header, netlist, forced))
-    dead = read_records(run / "deadtime.txt", ("temp_c", "force_ua", "period_ns", "ramp_ns", "vref_v"),
-                        len(DEAD_TEMPS))
-    check_temps(dead, DEAD_TEMPS, "deadtime.txt")
+    # the oscillator in IFORCE mode: 1 and 5 uA at the fit's and the check's temperatures, then 3 uA
+    # at the fit's
+    run = run_spice(folder, "deadtime", compose(BENCH / "deadtime.sp", header, netlist))
+    temps = FIT_TEMPS + CHECK_TEMPS
+    expected = [(temp, force) for temp in temps for force in FORCED_UA] + [(temp, MIDDLE_UA) for temp in FIT_TEMPS]
+    forced = read_records(run / "deadtime.txt",
+                          ("temp_c", "force_ua", "pin_ua", "period_ns", "slope_v_per_us", "vref_v"), len(expected))
+    check_temps(forced, [temp for temp, _ in expected], "deadtime.txt")
+    if [round(r["force_ua"], 3) for r in forced] != [force for _, force in expected]:
+        raise BenchError("deadtime.txt: the forced currents are not the deck's 1, 5 and 3 uA")
+    fit_runs = [r for r in forced if r["temp_c"] in FIT_TEMPS]
+    check_runs = [r for r in forced if r["temp_c"] in CHECK_TEMPS]
 
-    # Allan deviation from the noise bench's own deck, in a folder of its own
+    # Allan deviation at the full and short window from the noise bench's own deck
     run = run_spice(folder, "noise", compose(ROOT / "benches" / "noise.sp", header, netlist))
-    figures = dict(allan.measure(run))
-    sigma_y = figures["sigma_y"]
+    noise_figures = dict(allan.measure(run))
+    sigma_long = noise_figures["sigma_y"]
+    sigma_short, sigma_check = allan.sigma_y_at(run, [SHORT_WINDOW_S, WINDOW_S])
+    if abs(sigma_check - sigma_long) > 1e-9 * sigma_long:
+        raise BenchError(f"allan.py gives {sigma_long:g} and {sigma_check:g} at one tau")
+    white, flicker = noise_levels(sigma_short, sigma_long)
 
-    params, vref = fit_model(current, dead, sigma_y)
-
-    # whole transistor oscillator
+    # whole transistor oscillator in normal mode, and at 27 C at both ends of the supply
     run = run_spice(folder, "osc", compose(BENCH / "osc.sp", header, netlist))
-    osc = read_records(run / "osc.txt", ("temp_c", "freq_mhz"), len(DEAD_TEMPS))
-    check_temps(osc, DEAD_TEMPS, "osc.txt")
-    transistor = [record["freq_mhz"] * 1e6 for record in osc]
+    osc = read_records(run / "osc.txt", ("temp_c", "vdd_v", "freq_mhz"), 5)
+    check_temps(osc, FIT_TEMPS + (27.0, 27.0), "osc.txt")
+    if [round(r["vdd_v"], 3) for r in osc] != [round(corner_vdd, 3)] * 3 + [SUPPLY_LOW_V, SUPPLY_HIGH_V]:
+        raise BenchError("osc.txt: the supplies are not the corner's, 1.62 and 1.98 V")
+    transistor = [record["freq_mhz"] * 1e6 for record in osc[:3]]
+    supply_low, supply_high = osc[3]["freq_mhz"] * 1e6, osc[4]["freq_mhz"] * 1e6
+    slope_supply = supply_slope(supply_low, supply_high, transistor[1])
+
+    vref = float(np.mean([r["vref_v"] for r in fit_runs]))
+    params = fit_model(current, mirror, fit_runs, corner_vdd, slope_supply, white, flicker)
 
     # the model
-    freqs, counts, sweep, swept = run_model(folder, params, corner_temp, vref, seed)
-    try:
-        model = [freqs[temp] for temp in DEAD_TEMPS]
-        low, high = freqs[round(corner_temp - 5, 3)], freqs[round(corner_temp + 5, 3)]
-    except KeyError as missing:
-        raise BenchError(f"model: no frequency at {missing} C") from None
-    local_slope = allan.fractional_slope(low, high, corner_temp - 5, corner_temp + 5)
-    corner_freq = (low + high) / 2
+    points = [(0, temp, corner_vdd, 0.0) for temp in FIT_TEMPS]
+    points += [(0, corner_temp - 5, corner_vdd, 0.0), (0, corner_temp + 5, corner_vdd, 0.0)]
+    points += [(0, 27.0, SUPPLY_LOW_V, 0.0), (0, 27.0, SUPPLY_HIGH_V, 0.0)]
+    points += [(1, r["temp_c"], corner_vdd, r["pin_ua"] * 1e-6) for r in check_runs]
+    out = run_model(folder, params, corner_temp, vref, seed, points)
+    freqs = [hz for *_, hz in out["freqs"]]
+    model = freqs[0:3]
+    low, high = freqs[3:5]
+    model_supply = freqs[5:7]
+    model_forced = freqs[7:]
+    forced_transistor = [1e9 / r["period_ns"] for r in check_runs]
 
+    local_slope = allan.fractional_slope(low, high, corner_temp - 5, corner_temp + 5)
     slope_model = chord_slope(*model)
     slope_transistor = chord_slope(*transistor)
     curvature = read_curvature()
-    quantization = quantization_rms(sweep, swept)
+    quantization = quantization_rms(out["sweep"], out["swept"])
+    start_ns, end_ns, ramp_count = out["ramp_window"]
+    ramp_expected = ramp_integral(out["ramp_steps"], start_ns, end_ns)
+    allan_short = allan_from_phase(out["allan_short"], out["allan_rate"], SHORT_WINDOW_S)
+    allan_long = allan_from_phase(out["allan_long"], out["allan_rate"], WINDOW_S)
 
     printed = [
         ("f27_error_pct", relative_error_pct(model[1], transistor[1])),
-        ("noise_c_rms", conversion_noise_c(counts, corner_freq, local_slope)),
+        ("noise_c_rms", conversion_noise_c(out["counts"], out["allan_rate"], local_slope)),
         ("slope_error_pct", relative_error_pct(slope_model, slope_transistor)),
+        ("normal_error_pct", worst_error_pct(list(zip(model, transistor)))),
+        ("forced_error_pct", worst_error_pct(list(zip(model_forced, forced_transistor)))),
+        ("ramp_error_counts", abs(ramp_count - ramp_expected)),
+        ("allan_error_pct", worst_error_pct([(allan_short, sigma_short), (allan_long, sigma_long)])),
         ("f27_model_mhz", model[1] / 1e6),
         ("f27_transistor_mhz", transistor[1] / 1e6),
         ("f_low_error_pct", relative_error_pct(model[0], transistor[0])),
         ("f_high_error_pct", relative_error_pct(model[2], transistor[2])),
+    ]
+    for record, hz in zip(check_runs, model_forced):
+        printed.append((f"forced_{record['force_ua']:.0f}ua_{record['temp_c']:.0f}c_error_pct",
+                        relative_error_pct(hz, 1e9 / record["period_ns"])))
+    printed += [
         ("slope_model_pct_per_c", 100 * slope_model),
         ("slope_transistor_pct_per_c", 100 * slope_transistor),
         ("trimmed_27_model_c", trimmed_temperature(*model, curvature)),
         ("trimmed_27_transistor_c", trimmed_temperature(*transistor, curvature)),
-        ("sigma_y", sigma_y),
-        ("analog_noise_c_rms", sigma_y / local_slope),
+        ("supply_slope_pct_per_v", 100 * slope_supply),
+        ("supply_low_error_pct", relative_error_pct(model_supply[0], supply_low)),
+        ("supply_high_error_pct", relative_error_pct(model_supply[1], supply_high)),
+        ("ramp_count", ramp_count),
+        ("ramp_integral", ramp_expected),
+        ("sigma_y", sigma_long),
+        ("sigma_y_short", sigma_short),
+        ("allan_model", allan_long),
+        ("allan_model_short", allan_short),
+        ("analog_noise_c_rms", sigma_long / local_slope),
+        ("noise_two_sample_c", two_sample_noise_c(out["counts"], out["allan_rate"], local_slope)),
         ("quantization_rms_counts_max", max(quantization)),
         ("quantization_rms_counts_mean", float(np.mean(quantization))),
         ("current_27_ua", params["CURRENT_27"] * 1e6),
+        ("mirror_gain", params["MIRROR_GAIN"]),
         ("ramp_capacitance_pf", params["RAMP_CAPACITANCE"] * 1e12),
         ("dead_charge_27_fc", params["DEAD_CHARGE_27"] * 1e15),
-        ("dead_share_27_pct", 100 * params["DEAD_CHARGE_27"] /
-         (params["DEAD_CHARGE_27"] + params["RAMP_CAPACITANCE"] * vref)),
+        ("dead_time_27_ns", params["DEAD_TIME_27"] * 1e9),
+        ("dead_delay_27_ns", params["DEAD_DELAY_27"] * 1e9),
+        ("dead_share_27_pct", 100 * (1 - model[1] * params["RAMP_CAPACITANCE"] * vref / params["CURRENT_27"])),
+        ("white_noise_s", params["WHITE_NOISE"]),
+        ("flicker_noise", params["FLICKER_NOISE"]),
     ]
     (folder / "model_params.txt").write_text(
         "".join(f"{name} = {value:.9g}\n" for name, value in params.items()) + f"VREF_V = {vref:.9g}\n")
@@ -401,6 +667,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("* model: parameters from block runs at this corner; noise from .noise, an estimate")
+    print("* model: normal mode and the IFORCE runs at 0 and 65 C are checks that the fit does not use;"
+          " the ramp check runs with noise off")
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

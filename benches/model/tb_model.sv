@@ -1,49 +1,83 @@
 `timescale 1ns / 1ps
 
-// Model bench: frequency at three temperatures, full-window conversions with noise, and
-// conversions without noise over a sweep of the fractional count
+// Model bench: frequencies at the points that the bench lists, full-window conversions with
+// noise, a quantization sweep and a temperature ramp without noise, and the phase record for
+// the Allan deviation
 module tb_model;
 
   parameter real CURRENT_27 = 2.5e-6;
   parameter real CURRENT_LINEAR = 4.0e-3;
   parameter real CURRENT_QUADRATIC = 0.0;
+  parameter real CURRENT_CUBIC = 0.0;
+  parameter real MIRROR_GAIN = 1.0;
+  parameter real MIRROR_OFFSET = 0.0;
   parameter real RAMP_CAPACITANCE = 2.0e-12;
-  parameter real DEAD_CHARGE_27 = 7.0e-14;
-  parameter real DEAD_LINEAR = 0.0;
-  parameter real DEAD_QUADRATIC = 0.0;
-  parameter real ALLAN_DEVIATION = 5.0e-5;
+  parameter real DEAD_CHARGE_27 = 5.0e-14;
+  parameter real DEAD_CHARGE_LINEAR = 0.0;
+  parameter real DEAD_CHARGE_QUADRATIC = 0.0;
+  parameter real DEAD_TIME_27 = 0.0;
+  parameter real DEAD_TIME_LINEAR = 0.0;
+  parameter real DEAD_TIME_QUADRATIC = 0.0;
+  parameter real DEAD_DELAY_27 = 25.0e-9;
+  parameter real DEAD_DELAY_LINEAR = 0.0;
+  parameter real DEAD_DELAY_QUADRATIC = 0.0;
+  parameter real SUPPLY_NOMINAL = 1.8;
+  parameter real SUPPLY_SLOPE = 0.0;
+  parameter real WHITE_NOISE = 1.0e-12;
+  parameter real FLICKER_NOISE = 2.0e-5;
   parameter real CORNER_TEMP_C = 27.0;
   parameter real VREF_V = 0.6;
   parameter int CONVERSIONS = 200;
   parameter int SWEEP_STEPS = 10;
   parameter int SWEEP_CONVERSIONS = 20;
+  parameter real RAMP_START_C = CORNER_TEMP_C - 2.0;
+  parameter int ALLAN_SHORT_SAMPLES = 2000;
+  parameter int ALLAN_LONG_SAMPLES = 1000;
   parameter int SEED = 1;
 
   localparam real CLK_PERIOD = 62.5;
+  localparam real RAMP_C_PER_NS = 1.0e-6;
+  localparam real RAMP_STEP_NS = 1000.0;
+  localparam real ALLAN_SHORT_NS = 16.0e3;
+  localparam real ALLAN_LONG_NS = 4.096e6;
 
+  // The clock stops for the phase record, which needs no conversion.
   logic CLK = 1'b0;
   logic RST_N = 1'b0;
-  always #(CLK_PERIOD / 2.0) CLK = ~CLK;
+  bit clk_on = 1'b1;
+  always begin
+    wait (clk_on);
+    #(CLK_PERIOD / 2.0) CLK = ~CLK;
+  end
 
   // noisy instance, converting
   real temp_c = CORNER_TEMP_C;
+  real vdd_v = SUPPLY_NOMINAL;
   logic start = 1'b0;
   logic [15:0] count;
   logic done, err, osc_unused;
 
   thermo_model #(
       .CURRENT_27(CURRENT_27), .CURRENT_LINEAR(CURRENT_LINEAR), .CURRENT_QUADRATIC(CURRENT_QUADRATIC),
+      .CURRENT_CUBIC(CURRENT_CUBIC), .MIRROR_GAIN(MIRROR_GAIN), .MIRROR_OFFSET(MIRROR_OFFSET),
       .RAMP_CAPACITANCE(RAMP_CAPACITANCE), .DEAD_CHARGE_27(DEAD_CHARGE_27),
-      .DEAD_LINEAR(DEAD_LINEAR), .DEAD_QUADRATIC(DEAD_QUADRATIC),
-      .ALLAN_DEVIATION(ALLAN_DEVIATION), .SEED(SEED)
+      .DEAD_CHARGE_LINEAR(DEAD_CHARGE_LINEAR), .DEAD_CHARGE_QUADRATIC(DEAD_CHARGE_QUADRATIC),
+      .DEAD_TIME_27(DEAD_TIME_27), .DEAD_TIME_LINEAR(DEAD_TIME_LINEAR),
+      .DEAD_TIME_QUADRATIC(DEAD_TIME_QUADRATIC), .DEAD_DELAY_27(DEAD_DELAY_27),
+      .DEAD_DELAY_LINEAR(DEAD_DELAY_LINEAR), .DEAD_DELAY_QUADRATIC(DEAD_DELAY_QUADRATIC),
+      .SUPPLY_NOMINAL(SUPPLY_NOMINAL), .SUPPLY_SLOPE(SUPPLY_SLOPE),
+      .WHITE_NOISE(WHITE_NOISE), .FLICKER_NOISE(FLICKER_NOISE), .SEED(SEED)
   ) noisy (
-      .TEMP_C(temp_c), .VREF_V(VREF_V), .IFORCE_A(0.0), .CLK(CLK), .RST_N(RST_N), .START(start),
-      .TEST_SHORT(1'b0), .TEST_OSC(1'b0), .TEST_IFORCE(1'b0),
+      .TEMP_C(temp_c), .VDD_V(vdd_v), .VREF_V(VREF_V), .IFORCE_A(0.0), .CLK(CLK), .RST_N(RST_N),
+      .START(start), .TEST_SHORT(1'b0), .TEST_OSC(1'b0), .TEST_IFORCE(1'b0),
       .COUNT(count), .DONE(done), .ERR(err), .OSC_OUT(osc_unused)
   );
 
-  // quiet instance, for the frequency and the quantization sweep
+  // quiet instance, for the frequencies, the quantization sweep and the ramp
   real quiet_temp_c = CORNER_TEMP_C;
+  real quiet_vdd_v = SUPPLY_NOMINAL;
+  real quiet_iforce_a = 0.0;
+  logic quiet_iforce = 1'b0;
   logic quiet_start = 1'b0;
   logic quiet_osc = 1'b0;
   logic [15:0] quiet_count;
@@ -51,21 +85,27 @@ module tb_model;
 
   thermo_model #(
       .CURRENT_27(CURRENT_27), .CURRENT_LINEAR(CURRENT_LINEAR), .CURRENT_QUADRATIC(CURRENT_QUADRATIC),
+      .CURRENT_CUBIC(CURRENT_CUBIC), .MIRROR_GAIN(MIRROR_GAIN), .MIRROR_OFFSET(MIRROR_OFFSET),
       .RAMP_CAPACITANCE(RAMP_CAPACITANCE), .DEAD_CHARGE_27(DEAD_CHARGE_27),
-      .DEAD_LINEAR(DEAD_LINEAR), .DEAD_QUADRATIC(DEAD_QUADRATIC),
-      .ALLAN_DEVIATION(0.0), .SEED(SEED + 1)
+      .DEAD_CHARGE_LINEAR(DEAD_CHARGE_LINEAR), .DEAD_CHARGE_QUADRATIC(DEAD_CHARGE_QUADRATIC),
+      .DEAD_TIME_27(DEAD_TIME_27), .DEAD_TIME_LINEAR(DEAD_TIME_LINEAR),
+      .DEAD_TIME_QUADRATIC(DEAD_TIME_QUADRATIC), .DEAD_DELAY_27(DEAD_DELAY_27),
+      .DEAD_DELAY_LINEAR(DEAD_DELAY_LINEAR), .DEAD_DELAY_QUADRATIC(DEAD_DELAY_QUADRATIC),
+      .SUPPLY_NOMINAL(SUPPLY_NOMINAL), .SUPPLY_SLOPE(SUPPLY_SLOPE),
+      .WHITE_NOISE(0.0), .FLICKER_NOISE(0.0), .SEED(SEED + 1)
   ) quiet (
-      .TEMP_C(quiet_temp_c), .VREF_V(VREF_V), .IFORCE_A(0.0), .CLK(CLK), .RST_N(RST_N),
-      .START(quiet_start), .TEST_SHORT(1'b0), .TEST_OSC(quiet_osc), .TEST_IFORCE(1'b0),
-      .COUNT(quiet_count), .DONE(quiet_done), .ERR(quiet_err), .OSC_OUT(osc_out)
+      .TEMP_C(quiet_temp_c), .VDD_V(quiet_vdd_v), .VREF_V(VREF_V), .IFORCE_A(quiet_iforce_a),
+      .CLK(CLK), .RST_N(RST_N), .START(quiet_start), .TEST_SHORT(1'b0), .TEST_OSC(quiet_osc),
+      .TEST_IFORCE(quiet_iforce), .COUNT(quiet_count), .DONE(quiet_done), .ERR(quiet_err),
+      .OSC_OUT(osc_out)
   );
 
-  real report_temps[5] = '{-40.0, 27.0, 85.0, CORNER_TEMP_C - 5.0, CORNER_TEMP_C + 5.0};
+  int quiet_dones = 0;
+  always @(posedge CLK) if (quiet_done === 1'b1) quiet_dones++;
 
   // mean frequency of OSC_OUT over 64 periods, in Hz
-  task automatic measure_frequency(input real at_temp_c, output real hz);
+  task automatic measure_frequency(output real hz);
     realtime first;
-    quiet_temp_c = at_temp_c;
     quiet_osc = 1'b1;
     repeat (2) @(posedge osc_out);
     first = $realtime;
@@ -84,19 +124,43 @@ module tb_model;
     result = from_quiet ? quiet_count : count;
   endtask
 
+  // Each line of points.txt is a mode (0 normal, 1 IFORCE), a temperature, a supply and the
+  // forced current.
+  task automatic measure_points();
+    int file, mode, fields;
+    real at_temp_c, at_vdd_v, at_iforce_a, hz;
+    file = $fopen("points.txt", "r");
+    if (file == 0) begin
+      $display("ERROR: no points.txt");
+      $finish(1);
+    end
+    forever begin
+      fields = $fscanf(file, "%d %f %f %f\n", mode, at_temp_c, at_vdd_v, at_iforce_a);
+      if (fields != 4) break;
+      quiet_iforce = mode == 1;
+      quiet_temp_c = at_temp_c;
+      quiet_vdd_v = at_vdd_v;
+      quiet_iforce_a = at_iforce_a;
+      measure_frequency(hz);
+      $display("frequency %0d %0.3f %0.3f %0.6e %0.9e", mode, at_temp_c, at_vdd_v, at_iforce_a, hz);
+    end
+    $fclose(file);
+    quiet_iforce = 1'b0;
+    quiet_iforce_a = 0.0;
+    quiet_vdd_v = SUPPLY_NOMINAL;
+  endtask
+
   initial begin
-    real hz, low_temp_c, step_c;
-    int result;
+    real hz, low_hz, step_c;
+    realtime step_start;
+    int result, dones;
 
     #(10 * CLK_PERIOD) RST_N = 1'b1;
     repeat (4) @(posedge CLK);
 
-    foreach (report_temps[i]) begin
-      measure_frequency(report_temps[i], hz);
-      $display("frequency %0.3f %0.9e", report_temps[i], hz);
-    end
+    measure_points();
 
-    // full-window conversions with the Allan error, at the corner's temperature
+    // full-window conversions with noise, at the corner's temperature
     start = 1'b1;
     for (int k = 0; k < CONVERSIONS; k++) begin
       next_count(1'b0, result);
@@ -105,14 +169,15 @@ module tb_model;
     start = 1'b0;
 
     // without noise, the temperature stepped so that the count moves by about 1/SWEEP_STEPS
-    measure_frequency(CORNER_TEMP_C - 5.0, hz);
-    low_temp_c = hz;
-    measure_frequency(CORNER_TEMP_C + 5.0, hz);
-    step_c = 10.0 / ((hz - low_temp_c) * 4.096e-3 * SWEEP_STEPS);
+    quiet_temp_c = CORNER_TEMP_C - 5.0;
+    measure_frequency(low_hz);
+    quiet_temp_c = CORNER_TEMP_C + 5.0;
+    measure_frequency(hz);
+    step_c = 10.0 / ((hz - low_hz) * 4.096e-3 * SWEEP_STEPS);
     quiet_start = 1'b1;
     for (int s = 0; s < SWEEP_STEPS; s++) begin
       quiet_temp_c = CORNER_TEMP_C + s * step_c;
-      measure_frequency(quiet_temp_c, hz);
+      measure_frequency(hz);
       $display("sweep %0d %0.6f %0.9e", s, quiet_temp_c, hz);
       // the conversion in progress may have started at the last step's temperature
       next_count(1'b1, result);
@@ -120,6 +185,34 @@ module tb_model;
         next_count(1'b1, result);
         $display("swept %0d %0d %0d", s, k, result);
       end
+    end
+    quiet_start = 1'b0;
+    repeat (4) @(posedge CLK);
+
+    // 1 C/ms from START until the first DONE, noise off; each step prints the rate it held
+    $display("ramp noise off");
+    quiet_temp_c = RAMP_START_C;
+    dones = quiet_dones;
+    quiet_start = 1'b1;
+    while (quiet_dones == dones) begin
+      step_start = $realtime;
+      #(RAMP_STEP_NS);
+      $display("ramp_step %0.3f %0.3f %0.9e", step_start, $realtime, quiet.rate);
+      quiet_temp_c = quiet_temp_c + RAMP_C_PER_NS * RAMP_STEP_NS;
+    end
+    quiet_start = 1'b0;
+    $display("ramp_window %0.3f %0.3f %0d", quiet.window_start, quiet.window_end, quiet_count);
+
+    // phase record of the noisy instance at the corner's temperature
+    clk_on = 1'b0;
+    $display("allan_rate %0.9e", noisy.rate);
+    for (int i = 0; i <= ALLAN_SHORT_SAMPLES; i++) begin
+      $display("allan_short %0d %0.9f", i, noisy.phase_now());
+      #(ALLAN_SHORT_NS);
+    end
+    for (int i = 0; i <= ALLAN_LONG_SAMPLES; i++) begin
+      $display("allan_long %0d %0.9f", i, noisy.phase_now());
+      #(ALLAN_LONG_NS);
     end
     $display("end");
     $finish;
