@@ -7,6 +7,8 @@ vtif tifs 0 {vdd}
 .include $ROOT/benches/macro.inc
 
 .ic v(xcore.ramp)=0
+* tight tolerance, because the dead time is a difference of periods
+.options reltol=1e-4
 .save v(osc) v(xcore.ramp) v(xcore.xosc.cmp) v(xcore.xosc.rst) v(vref)
 
 .control

@@ -13,7 +13,10 @@ vtif tifs 0 0
 .control
 * 85 us after the end of the ramp: settling must hold for 60 us after a 20 us limit
 let tstop = (ramp_c + 85) * 1e-6
-tran 0.5n $&tstop 0 0.5n
+* Gear integration allows 2 ns steps here without the trapezoidal rule's ringing at the OSC
+* edges, and halves the run. The start-up figures move by under 0.05 us against 0.5 ns steps.
+option method=gear
+tran 0.5n $&tstop 0 2n
 let vres = v(xcore.xbias.vr)
 set wr_singlescale
 set wr_vecnames

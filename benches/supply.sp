@@ -9,6 +9,9 @@ vtif tifs 0 0
 * start the ramp from 0 V, not from the comparator's balance point
 .ic v(xcore.ramp)=0
 
+* The figure is a difference of 0.3 % between three runs; with the default reltol each
+* frequency wanders by about 0.01 % from window to window, which moved it by 0.05 %/V.
+.options reltol=1e-4
 .csparam vdd_c={vdd}
 
 .control

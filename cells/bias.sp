@@ -37,8 +37,11 @@ xnac VBP nacg na VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=
 * pfet mirror, 162 um^2 each for flicker, Vov near 0.2 V
 xpa pa  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=9 ad=5.22 as=5.22 pd=36.58 ps=36.58
 xpb pb  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=9 ad=5.22 as=5.22 pd=36.58 ps=36.58
-xpac VBP VBPC pa VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpbc vn  VBPC pb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* cascodes at L 2, because VBP follows VDD and vn does not, so one of the two drains moves
+* with the supply; at L 1 that moved the loop's current 0.29 %/V at ss with low R and C
+* (0.15 %/V at L 2)
+xpac VBP VBPC pa VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbc vn  VBPC pb VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate generators
 * VNC: long nfet diode fed from VBP, two Vov above the strings' gate

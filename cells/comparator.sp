@@ -1,9 +1,10 @@
 * Ramp comparator: OUT falls when INP rises above INN
 .subckt comparator INP INN OUT VBP2 VDD VSS
 
-* first-stage tail, 10 units of the VBP2 leg, about 5.6 uA at tt
-* L 2 keeps Vdsat near 0.1 V for the 1.40 V stack at ss. 10 rather than 5 units,
-* because the drawn D2 node carries about 7 fF of wiring, which cost 8 ns of delay at 2.8 uA
+* first-stage tail, 12 units of the VBP2 leg, about 6.7 uA at tt
+* L 2 keeps Vdsat near 0.1 V for the 1.40 V stack at ss. 12 units, because the drawn D1 and
+* D2 nodes carry 4 to 6 fF of wiring each, and with 10 the dead time reached 6.0 % of the
+* period at ss with low R and C
 XT1 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT2 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT3 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -14,6 +15,8 @@ XT7 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.5
 XT8 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT9 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XT10 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT11 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XT12 TAIL VBP2 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * input pair, own well on TAIL so Vsg has no body effect at the 0.6 V input
 * W 8 for gm, L 1 against offset; the ramp passes VREF at 1.25 mV/ns

@@ -85,7 +85,7 @@ module thermo_counter (
 
   // Rate watchdog, armed from the window gate's rise until the capture
   // A gap of 32 cycles (2 us) between progress pulses trips it. The slowest legal oscillator,
-  // 0.6 MHz less the chopped mode's 4 % (1.736 us), gives gaps of 28 cycles, and 29 when a
+  // 0.6 MHz less a 4 % margin (1.736 us), gives gaps of 28 cycles, and 29 when a
   // first stage resolves late. The count of idle cycles runs outside the window too, so an
   // outage that began before the gate rose counts from its start.
   localparam logic [5:0] STALL_CYCLES = 6'd32;

@@ -505,7 +505,7 @@ module tb_thermo_counter;
         outage_pair(window == 0, osc_periods[i], 60.0e3, 55.0e3);
       end
 
-    // 0.6 MHz less the chopped mode's 4 %, the slowest legal oscillator
+    // 0.6 MHz less a 4 % margin, the slowest legal oscillator
     slowest_rate(1'b1, 1.0e3 / 0.576, 40);
     slowest_rate(1'b0, 1.0e3 / 0.576, 4);
 
