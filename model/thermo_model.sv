@@ -17,9 +17,14 @@ module thermo_model #(
     parameter real CURRENT_QUADRATIC = `THERMO_TT_CURRENT_QUADRATIC,
     parameter real CURRENT_CUBIC = `THERMO_TT_CURRENT_CUBIC,
 
-    // ramp current against the current at the bias diode node, I_ramp = gain I_VBP + offset
+    // ramp current against the current at the bias diode node, I_ramp = gain I_VBP + offset,
+    // the gain given like the current and the offset in A, A/C and A/C^2 about 27 C
     parameter real MIRROR_GAIN = `THERMO_TT_MIRROR_GAIN,
+    parameter real MIRROR_GAIN_LINEAR = `THERMO_TT_MIRROR_GAIN_LINEAR,
+    parameter real MIRROR_GAIN_QUADRATIC = `THERMO_TT_MIRROR_GAIN_QUADRATIC,
     parameter real MIRROR_OFFSET = `THERMO_TT_MIRROR_OFFSET,
+    parameter real MIRROR_OFFSET_LINEAR = `THERMO_TT_MIRROR_OFFSET_LINEAR,
+    parameter real MIRROR_OFFSET_QUADRATIC = `THERMO_TT_MIRROR_OFFSET_QUADRATIC,
 
     // charge per period: C VREF, and t_dead = Q_dead(T) / I_VBP + t0(T) + t_1uA(T) sqrt(1 uA / I_VBP)
     // Q_dead and t_1uA are given like the current, t0 in s, s/C and s/C^2 about 27 C.
@@ -103,17 +108,19 @@ module thermo_model #(
 
   // Frequency in Hz without noise, or 0 where the oscillator cannot run.
   function automatic real frequency();
-    real bias, ramp, dt, dead_time, charge, supply;
+    real bias, ramp, dt, gain, offset, dead_time, charge, supply;
+    dt = TEMP_C - 27.0;
+    gain = about_27(MIRROR_GAIN, MIRROR_GAIN_LINEAR, MIRROR_GAIN_QUADRATIC, 0.0, TEMP_C);
+    offset = MIRROR_OFFSET + dt * (MIRROR_OFFSET_LINEAR + dt * MIRROR_OFFSET_QUADRATIC);
     if (TEST_IFORCE === 1'b1) begin
       bias = IFORCE_A;
-      ramp = MIRROR_GAIN * IFORCE_A + MIRROR_OFFSET;
+      ramp = gain * IFORCE_A + offset;
     end else begin
       ramp = about_27(CURRENT_27, CURRENT_LINEAR, CURRENT_QUADRATIC, CURRENT_CUBIC, TEMP_C);
-      bias = (ramp - MIRROR_OFFSET) / MIRROR_GAIN;
+      bias = (ramp - offset) / gain;
     end
-    if (bias <= 0.0 || ramp <= 0.0 || VREF_V < 0.1) return 0.0;
+    if (gain <= 0.0 || bias <= 0.0 || ramp <= 0.0 || VREF_V < 0.1) return 0.0;
 
-    dt = TEMP_C - 27.0;
     dead_time = about_27(DEAD_CHARGE_27, DEAD_CHARGE_LINEAR, DEAD_CHARGE_QUADRATIC, 0.0, TEMP_C) / bias
               + DEAD_TIME_27 + dt * (DEAD_TIME_LINEAR + dt * DEAD_TIME_QUADRATIC)
               + about_27(DEAD_DELAY_27, DEAD_DELAY_LINEAR, DEAD_DELAY_QUADRATIC, 0.0, TEMP_C)

@@ -53,6 +53,11 @@ def forced_records(capacitance=2.15e-12, gain=1.0004, offset=0.7e-9, charges=CHA
     return records
 
 
+MIRROR = {"gain": (1.0004, 0.0, 0.0), "offset": (0.7e-9, 0.0, 0.0)}
+MIRROR_DOUBLED = {"gain": (2.0008, 0.0, 0.0), "offset": (1.4e-9, 0.0, 0.0)}
+UNITY = {"gain": (1.0, 0.0, 0.0), "offset": (0.0, 0.0, 0.0)}
+
+
 def fitted(**changes):
     return bench.fit_model(current_records(), mirror_records(), forced_records(**changes), 1.8, 0.005, 1e-12, 2e-5)
 
@@ -83,45 +88,57 @@ class Fits(unittest.TestCase):
             bench.line_about_27((-40.0, 27.0, 27.0), [1.0, 2.0, 3.0])
 
     def test_mirror_gain_and_offset(self):
-        gain, offset = bench.fit_mirror(mirror_records(1.0004, 0.7e-9))
-        self.assertAlmostEqual(gain, 1.0004, delta=1e-9)
-        self.assertAlmostEqual(offset, 0.7e-9, delta=1e-15)
-        gain, offset = bench.fit_mirror(mirror_records(0.998, -0.3e-9))
-        self.assertAlmostEqual(gain, 0.998, delta=1e-9)
-        self.assertAlmostEqual(offset, -0.3e-9, delta=1e-15)
+        for gain, offset in ((1.0004, 0.7e-9), (0.998, -0.3e-9)):
+            mirror = bench.fit_mirror(mirror_records(gain, offset))
+            for temp in (-40.0, 27.0, 60.0, 85.0):
+                self.assertAlmostEqual(bench.mirror_at(mirror, temp)[0], gain, delta=1e-9)
+                self.assertAlmostEqual(bench.mirror_at(mirror, temp)[1], offset, delta=1e-15)
 
-    def test_mirror_needs_two_currents_and_a_sane_gain(self):
+    def test_mirror_gain_follows_temperature(self):
+        gains = {-40.0: 1.0001, 27.0: 1.0009, 85.0: 1.0031}
+        records = [{"temp_c": t, "force_ua": f, "iramp_ua": gains[t] * f + 0.0003 * (t - 27) / 125}
+                   for t in gains for f in (5.0, 1.0)]
+        mirror = bench.fit_mirror(records)
+        for temp, gain in gains.items():
+            self.assertAlmostEqual(bench.mirror_at(mirror, temp)[0], gain, delta=1e-9)
+            self.assertAlmostEqual(bench.mirror_at(mirror, temp)[1], 0.0003e-6 * (temp - 27) / 125, delta=1e-15)
+        self.assertAlmostEqual(bench.ramp_current(mirror, 3e-6, 85.0), 1.0031 * 3e-6 + 0.0003e-6 * 58 / 125,
+                               delta=1e-15)
+
+    def test_mirror_needs_two_currents_three_temperatures_and_a_sane_gain(self):
         records = [r for r in mirror_records() if r["force_ua"] == 1.0]
         with self.assertRaises(bench.BenchError):
             bench.fit_mirror(records)
         with self.assertRaises(bench.BenchError):
+            bench.fit_mirror([r for r in mirror_records() if r["temp_c"] != 85.0])
+        with self.assertRaises(bench.BenchError):
             bench.fit_mirror(mirror_records(gain=-1.0))
 
     def test_capacitance_from_the_slope(self):
-        self.assertAlmostEqual(bench.ramp_capacitance(forced_records(), (1.0004, 0.7e-9)), 2.15e-12, delta=1e-18)
+        self.assertAlmostEqual(bench.ramp_capacitance(forced_records(), MIRROR), 2.15e-12, delta=1e-18)
         # the mirror's gain scales it
-        self.assertAlmostEqual(bench.ramp_capacitance(forced_records(), (2.0008, 1.4e-9)), 4.3e-12, delta=1e-18)
+        self.assertAlmostEqual(bench.ramp_capacitance(forced_records(), MIRROR_DOUBLED), 4.3e-12, delta=1e-18)
 
     def test_dead_time_terms_at_one_temperature(self):
         runs = [r for r in forced_records() if r["temp_c"] == 27.0]
         for order in (runs, runs[::-1], [runs[1], runs[2], runs[0]]):
-            charge, fixed, delay = bench.dead_time_terms(order, 2.15e-12, (1.0004, 0.7e-9))
+            charge, fixed, delay = bench.dead_time_terms(order, 2.15e-12, MIRROR)
             self.assertAlmostEqual(charge, 33e-15, delta=1e-20)
             self.assertAlmostEqual(fixed, -1.4e-9, delta=1e-15)
             self.assertAlmostEqual(delay, 26e-9, delta=1e-14)
         doubled = [r for r in forced_records(charges={t: 2 * q for t, q in CHARGES.items()}) if r["temp_c"] == 27.0]
-        self.assertAlmostEqual(bench.dead_time_terms(doubled, 2.15e-12, (1.0004, 0.7e-9))[0], 66e-15, delta=1e-20)
+        self.assertAlmostEqual(bench.dead_time_terms(doubled, 2.15e-12, MIRROR)[0], 66e-15, delta=1e-20)
 
     def test_bad_dead_time_runs_fail(self):
         runs = [r for r in forced_records() if r["temp_c"] == 27.0]
         with self.assertRaises(bench.BenchError):
-            bench.dead_time_terms(runs[:2], 2.15e-12, (1.0, 0.0))
+            bench.dead_time_terms(runs[:2], 2.15e-12, UNITY)
         with self.assertRaises(bench.BenchError):
-            bench.dead_time_terms([runs[0], dict(runs[0]), runs[2]], 2.15e-12, (1.0, 0.0))
+            bench.dead_time_terms([runs[0], dict(runs[0]), runs[2]], 2.15e-12, UNITY)
         with self.assertRaises(bench.BenchError):
-            bench.dead_time_terms([dict(runs[0], period_ns=100.0), runs[1], runs[2]], 2.15e-12, (1.0, 0.0))
+            bench.dead_time_terms([dict(runs[0], period_ns=100.0), runs[1], runs[2]], 2.15e-12, UNITY)
         with self.assertRaises(bench.BenchError):
-            bench.dead_time_terms([dict(runs[0], slope_v_per_us=0.0), runs[1], runs[2]], 2.15e-12, (1.0, 0.0))
+            bench.dead_time_terms([dict(runs[0], slope_v_per_us=0.0), runs[1], runs[2]], 2.15e-12, UNITY)
 
     def test_model_meets_every_fit_run(self):
         params = fitted()
@@ -363,6 +380,20 @@ class Decks(unittest.TestCase):
         self.assertFalse(bench.core_is_flat(CASES / "core_schematic.spice"))
         with self.assertRaises(bench.BenchError):
             bench.core_is_flat(CASES / "outer.sp")
+
+    def test_core_with_its_ramp_as_a_port(self):
+        for case in ("core_flat.spice", "core_schematic.spice"):
+            text = bench.ramp_core(CASES / case)
+            lines = text.strip().split("\n")
+            self.assertEqual(lines[0], ".subckt core_ramp VDD VSS VREF TEST_IFORCE VBP OSC ramp")
+            self.assertEqual(lines[-1], ".ends core_ramp")
+            self.assertIn(" ramp ", text.replace("\n", " \n "))
+        self.assertEqual(len(bench.ramp_core(CASES / "core_flat.spice").strip().split("\n")), 4)
+
+    def test_core_without_a_ramp_fails(self):
+        for case in ("core_ramp_port.spice", "core_no_ramp.spice", "outer.sp"):
+            with self.assertRaises(bench.BenchError):
+                bench.ramp_core(CASES / case)
 
 
 if __name__ == "__main__":

@@ -6,12 +6,11 @@ rsup vsup vsl 2
 lsup vsl VDD 1n
 vtif tifs 0 0
 rtif tifs TIF 1k
+vvref VREF 0 {vref}
 
-xbias VDD 0 VBP VBPC VBP2 TIF bias
-xmir VDD VBP VBPC RAMP mirror
-cw1 VBP 0 30f
-cw2 VBPC 0 30f
-cw3 VBP2 0 30f
+* the core with its ramp node as a port; below VREF the comparator holds the switch open
+xcore VDD 0 VREF TIF VBP OSC RAMP core_ramp
+cosc OSC 0 10f
 
 * tester's current, sunk from the bias diode node while TEST_IFORCE is high
 iforce VBP 0 0
@@ -37,11 +36,11 @@ while k < 7
   op
   let temp_c = temp_set
   let iramp_ua = i(vsense) * 1e6
-  let vr_mv = v(xbias.vr) * 1000
-  let startup_vgs_mv = v(xbias.st) * 1000
+  let vr_mv = v(xcore.xbias.vr) * 1000
+  let startup_vgs_mv = v(xcore.xbias.st) * 1000
   let vbp_v = v(vbp)
-  let vbpc_v = v(vbpc)
-  let vn_v = v(xbias.vn)
+  let vbpc_v = v(xcore.vbpc)
+  let vn_v = v(xcore.xbias.vn)
   print temp_c iramp_ua vr_mv startup_vgs_mv vbp_v vbpc_v vn_v >> current.txt
   destroy all
   let k = k + 1

@@ -91,13 +91,33 @@ def core_is_flat(netlist):
     return not any(call in ("bias", "mirror", "osc") for call in calls)
 
 
+def ramp_core(netlist):
+    """The netlist's core as a subcircuit core_ramp with its ramp node brought out as a last port.
+
+    The current block runs hold RAMP on the very devices that the oscillator runs simulate: on the
+    schematic leaf cells the ramp current at fs came out 0.06 to 0.08 % under the extracted core's.
+    Both the extraction and the schematic name the node ramp at the core's level.
+    """
+    text = Path(netlist).read_text(errors="replace")
+    match = re.search(r"^\.subckt\s+core\b([^\n]*)\n(.*?)^\.ends[^\n]*$", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"{netlist}: no subcircuit core")
+    ports, body = match[1].split(), match[2]
+    if any(port.lower() == "ramp" for port in ports):
+        raise BenchError(f"{netlist}: the core already has a port ramp")
+    if not re.search(r"(?<![\w.])ramp(?![\w.])", body, re.IGNORECASE):
+        raise BenchError(f"{netlist}: the core has no node ramp")
+    return f".subckt core_ramp {' '.join(ports)} ramp\n{body}.ends core_ramp\n"
+
+
 def flat_probes(text):
     """Probes into the core as the extraction names them: xcore.xbias.vr becomes xcore.xbias_vr."""
     return re.sub(r"\bxcore\.((?:\w+\.)+\w+)", lambda m: "xcore." + m[1].replace(".", "_"), text,
                   flags=re.IGNORECASE)
 
 
-def compose(deck, header, netlist, params=None):
+def compose(deck, header, netlist, params=None, extra=()):
     """A runnable deck: the bench's title, the corner's header and netlist, parameters, the body.
 
     signoff renames the probes of its own decks into an extracted core, and this does the same.
@@ -107,7 +127,7 @@ def compose(deck, header, netlist, params=None):
         text = flat_probes(text)
     body = text.split("\n")
     title, rest = body[0], body[1:]
-    lines = [title, f".include {header}", f".include {netlist}"]
+    lines = [title, f".include {header}", f".include {netlist}"] + [f".include {path}" for path in extra]
     for name, value in (params or {}).items():
         lines.append(f".param {name}={value:.9g}")
     return "\n".join(lines + rest) + "\n"
@@ -203,19 +223,37 @@ def absolute_value(fit, temp_c):
 
 
 def fit_mirror(records):
-    """(gain, offset) of the ramp current against the forced current, I_ramp = gain I_VBP + offset."""
-    force = np.array([r["force_ua"] for r in records]) * 1e-6
-    ramp = np.array([r["iramp_ua"] for r in records]) * 1e-6
-    if len(set(np.round(force, 12))) < 2:
-        raise BenchError("the mirror's copy needs two forced currents or more")
-    gain, offset = np.polyfit(force, ramp, 1)
-    if not 0.5 < gain < 2.0:
-        raise BenchError(f"the mirror copies the forced current with a gain of {gain:g}")
-    return float(gain), float(offset)
+    """The mirror's copy, I_ramp = gain(T) I_VBP + offset(T), from two or more forced currents at each of
+    the three fit temperatures; both are quadratics through those temperatures.
+
+    One gain for all temperatures left the copy 0.17 % low at fs and 85 C, and the IFORCE fit then
+    moved that error into the dead time there.
+    """
+    temps = sorted({r["temp_c"] for r in records})
+    if len(temps) != 3:
+        raise BenchError(f"the mirror's copy needs three temperatures, not {temps}")
+    gains, offsets = [], []
+    for temp in temps:
+        runs = [r for r in records if r["temp_c"] == temp]
+        force = np.array([r["force_ua"] for r in runs]) * 1e-6
+        ramp = np.array([r["iramp_ua"] for r in runs]) * 1e-6
+        if len(set(np.round(force, 12))) < 2:
+            raise BenchError(f"the mirror's copy at {temp:g} C needs two forced currents or more")
+        gain, offset = np.polyfit(force, ramp, 1)
+        if not 0.5 < gain < 2.0:
+            raise BenchError(f"the mirror copies the forced current with a gain of {gain:g} at {temp:g} C")
+        gains.append(float(gain))
+        offsets.append(float(offset))
+    return {"gain": polynomial_about_27(temps, gains, 2), "offset": line_about_27(temps, offsets)}
 
 
-def ramp_current(mirror, bias):
-    gain, offset = mirror
+def mirror_at(mirror, temp_c):
+    """(gain, offset) of the mirror's copy at one temperature."""
+    return polynomial_value(mirror["gain"], temp_c), absolute_value(mirror["offset"], temp_c)
+
+
+def ramp_current(mirror, bias, temp_c):
+    gain, offset = mirror_at(mirror, temp_c)
     return gain * bias + offset
 
 
@@ -232,7 +270,7 @@ def ramp_capacitance(records, mirror):
     values = []
     for record in records:
         check_forced(record)
-        values.append(ramp_current(mirror, record["pin_ua"] * 1e-6) / (record["slope_v_per_us"] * 1e6))
+        values.append(ramp_current(mirror, record["pin_ua"] * 1e-6, record["temp_c"]) / (record["slope_v_per_us"] * 1e6))
     return float(np.mean(values))
 
 
@@ -248,7 +286,7 @@ def dead_time_terms(records, capacitance, mirror):
     for record in records:
         check_forced(record)
         bias = record["pin_ua"] * 1e-6
-        ramp_time = capacitance * record["vref_v"] / ramp_current(mirror, bias)
+        ramp_time = capacitance * record["vref_v"] / ramp_current(mirror, bias, record["temp_c"])
         rest = record["period_ns"] * 1e-9 - ramp_time
         if not rest > 0:
             raise BenchError(f"IFORCE run at {record['temp_c']:g} C: the period {record['period_ns']:g} ns "
@@ -278,8 +316,12 @@ def fit_model(current, mirror_records, forced, supply_nominal, supply_slope, whi
         "CURRENT_LINEAR": current_fit[1],
         "CURRENT_QUADRATIC": current_fit[2],
         "CURRENT_CUBIC": current_fit[3],
-        "MIRROR_GAIN": mirror[0],
-        "MIRROR_OFFSET": mirror[1],
+        "MIRROR_GAIN": mirror["gain"][0],
+        "MIRROR_GAIN_LINEAR": mirror["gain"][1],
+        "MIRROR_GAIN_QUADRATIC": mirror["gain"][2],
+        "MIRROR_OFFSET": mirror["offset"][0],
+        "MIRROR_OFFSET_LINEAR": mirror["offset"][1],
+        "MIRROR_OFFSET_QUADRATIC": mirror["offset"][2],
         "RAMP_CAPACITANCE": capacitance,
         "DEAD_CHARGE_27": charge_fit[0],
         "DEAD_CHARGE_LINEAR": charge_fit[1],
@@ -299,7 +341,10 @@ def fit_model(current, mirror_records, forced, supply_nominal, supply_slope, whi
 
 def model_frequency(params, temp_c, vref, iforce=None, vdd=None):
     """The model's frequency law, for the fit's own tests; the bench reads the model's."""
-    gain, offset = params["MIRROR_GAIN"], params["MIRROR_OFFSET"]
+    gain = polynomial_value((params["MIRROR_GAIN"], params["MIRROR_GAIN_LINEAR"], params["MIRROR_GAIN_QUADRATIC"]),
+                            temp_c)
+    offset = absolute_value((params["MIRROR_OFFSET"], params["MIRROR_OFFSET_LINEAR"], params["MIRROR_OFFSET_QUADRATIC"]),
+                            temp_c)
     if iforce is None:
         ramp = polynomial_value((params["CURRENT_27"], params["CURRENT_LINEAR"], params["CURRENT_QUADRATIC"],
                                  params["CURRENT_CUBIC"]), temp_c)
@@ -541,7 +586,10 @@ def bench():
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
     # ramp current at seven temperatures, and the mirror's copy of a forced current
-    run = run_spice(folder, "current", compose(BENCH / "current.sp", header, netlist))
+    folder.mkdir(parents=True, exist_ok=True)
+    held = folder / "core_ramp.spice"
+    held.write_text(ramp_core(netlist))
+    run = run_spice(folder, "current", compose(BENCH / "current.sp", header, netlist, extra=[held]))
     current = read_records(run / "current.txt",
                            ("temp_c", "iramp_ua", "vr_mv", "startup_vgs_mv", "vbp_v", "vbpc_v", "vn_v"),
                            len(CURRENT_TEMPS))

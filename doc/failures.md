@@ -77,3 +77,33 @@ When the benches moved their pins and loads into one include (benches/macro.inc)
 ## Model slope against the transistors
 
 The first fit of the model took C VREF as the forced current times the ramp time, averaged over -40, 27 and 85 C, and Q_dead as the forced current times the rest of each period. At tt the model then read 1.0% high at 85 C but only 0.03% high at -40 C, and the model_slope row failed with 2.19% (`signoff sim signoff/thermo.toml model --corner tt --samples 0`). The ramp time at a given forced current does not scale exactly as 1/I over temperature. It implies a C that rises by 1.2% from -40 to 85 C, most likely from the mirror's copy of the forced current, so a constant C left that drift to the frequency. Q_dead is now what each period needs beyond the mean C VREF, so it carries the drift and the model meets the forced oscillator at all three temperatures. The same run then gave 0.21% at tt, and 0.19 to 0.29% at the other corners.
+
+## Outage from a window's gate rise gave a short count
+
+The logic testbench with the outage pairs of the Design review's fourth round, run on the counter whose rate watchdog was armed only once the window's acknowledge had been seen (`bash tests/logic/run.sh`), failed 18 checks. An outage of 30 us inside one window was caught, but one of 45 us from the next window's gate rise gave DONE with ERR low, and so did the pairs of 40 and 50 us and of 60 and 55 us. The counts were 8102, 8092 and 8082 against 8192 at 2 MHz, and 5429, 5422 and 5415 against 5488.6 at 1.34 MHz. The short-window pairs were caught by the 256-cycle timeout. The progress toggle now flips at every OSC edge, the watchdog runs from the gate's rise to the capture with one limit of 32 CLK cycles, and the rise check whose limit followed the probe's delay is gone. The same testbench gives 0 failures.
+
+## Dead time not linear in 1/I
+
+The first fit of the new model took the dead time as Q_dead / I_VBP + t0 from the forced oscillator at 1 and 5 uA, as planned. Against the whole oscillator in normal mode at -40, 27 and 85 C it read 0.19 to 0.44 % fast at the five corners (a copy of the law applied to the model bench's runs), against the row model_normal of 0.1 %. Part of the dead time is the comparator's first-stage time constant, which scales as 1/sqrt(I) rather than 1/I, so the line through 1 and 5 uA misses the bias's own current of about 2.5 uA. The model now has a third term, t_1uA sqrt(1 uA / I_VBP), fitted with a third forced current of 3 uA, and the ramp current is cubic in temperature. The same check then gave 0.021 to 0.053 % at tt, ss, ff and ss_rc_low, and 0.156 % at fs.
+
+## Model oscillator deck too short at ss
+
+The model bench's normal-mode deck first measured eight periods in 7 us. At ss and -40 C the eighth rise never came and the run stopped on a failed measure. It now measures four periods from the fourth rise in 8 us, with reltol 1e-4, because at the default tolerance single periods wandered by 0.07 to 0.1 %.
+
+## Supply row missed at ss with low R and C
+
+A run of the supply bench at ss transistors with low R and C, 27 C, on the first drawn core gave 1.141 %/V against the specification's 1.0 %/V (`signoff sim signoff/thermo.toml supply --corner ss_rc_low --samples 0`). Low R and C raise the current and shorten the ramp, so the dead time is 6.4 % of the period there, and it moved 9.6 %/V with VDD. The corner is now part of signoff/thermo.toml with every row.
+
+The second drawing of the core took wire off the comparator's D1 and D2 and the one-shot's nodes and cut the quiet nets' couplings, and the bench then read 0.963 %/V. That figure was luck. At the default tolerance each frequency wanders by about 0.01 % from one window of 16 periods to the next, which moves the supply figure by up to 0.05 %/V, and with reltol 1e-4 the same drawing read 1.003 %/V. Splitting the supply in an extracted copy (the oscillator's devices on a fixed 1.8 V, the bias on VDD, and the other way round) gave 0.35 %/V from the bias and mirror and 0.64 %/V from the comparator, one-shot and second leg. Widening the one-shot's two slowest pull-ups gave 0.987 %/V and making its pfets pfet_01v8_lvt of L 0.35 gave 0.993 to 1.17 %/V, against 0.963 for the same drawing, all at the default tolerance, because their larger gates slowed the stages before them. The bias PMOS cascodes were W 4 L 1. VBP follows VDD and vn does not, so one cascode's drain moves with the supply, and at L 1 that moved the loop's current 0.29 %/V at this corner. At W 8 L 2, with the mirror's output cascode the same, the loop moves 0.15 %/V, and the supply bench reads 0.895 %/V on the copy. The comparator tail went from 10 to 12 units for the dead time (next entry), and on the drawn core the supply row now reads 0.862 %/V, with reltol 1e-4 in the supply and deadtime benches.
+
+## Dead time at 6 % of the period at ss with low R and C
+
+The row dead_share (at most 6 %) gave 6.43 % at ss_rc_low on the first drawn core and 5.96 % on the second, with a comparator delay of 19.0 ns and a reset width of 10.1 ns at 2.5 uA forced. Shortening the one-shot's timer with a third source unit made the reset end on the comparator's recovery instead, and the dead time then moved 19 %/V with VDD and the supply figure rose to 1.7 %/V, so the timer stays at two units. Twelve tail units instead of ten cut the comparator delay to 17.3 ns, and dead_share is 5.77 % at ss_rc_low on the drawn core.
+
+## Reset width grew on the second drawing
+
+On the second drawing the reset width at ss_rc_low rose from 9.34 to 10.1 ns although the one-shot's nodes carried less wire. In the first drawing RAMP coupled 5.6 fF onto VBP2, and its drop at each reset pulled VBP2 down and sped up the timer's source units. With that coupling gone the timer charges at its own current. The width now follows the bias as designed, and the dead time is brought back by the comparator (previous entry).
+
+## Model 0.12 to 0.18 % off at fs
+
+With the three-term dead time the row model_normal was met at tt, ss, ff and ss_rc_low but missed at fs, with 0.156 % on the first drawn core and 0.121 % on the second (`signoff sim signoff/thermo.toml model --corner fs --samples 0`). Taking the ramp current from the extracted core with RAMP held, instead of from the schematic leaf cells, corrected a current 0.06 to 0.08 % low, but left 0.177 % at 85 C. The cause was the mirror's copy. The fit used one gain for all temperatures, 1.0014 at fs, while the copy runs gave 1.0001 at -40 C and 1.0031 at 85 C. The forced runs at 85 C then read a ramp current 0.17 % low, and the dead-time fit took the difference as 0.7 ns less dead time, which the normal-mode oscillator does not have. The gain and offset of the copy are now quadratics through the three fit temperatures, and the same run gives 0.016 % at fs, and 0.009 to 0.015 % at tt, ss and ff.
