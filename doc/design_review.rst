@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the final design: the drawn core extracted, with the ring (output buffer, IFORCE switch and decoupling) as a schematic, unless a figure says schematic. ``run`` is the whole ``signoff run signoff/thermo.toml`` of one ``.ci/run`` on a clean clone, runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml`` in the same way, all on 2026-12-23. The corners are tt, ss, ff and fs, the last added after a crossing run (Crossings of the corners).
+The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the final design: the drawn core extracted, with the ring (output buffer, IFORCE switch and decoupling) as a schematic, unless a figure says schematic. ``run`` is the whole ``signoff run signoff/thermo.toml`` (or ``signoff/core.toml``, where it says so) of one ``.ci/run`` on a clean clone of commit 285690e, with the core as drawn the second time (Fourth round). Runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml`` in the same way, all on 2026-12-23; a figure from the first drawing of the core says so. The corners are tt, ss, ff, fs and ss_rc_low, the last two added after crossing runs (Crossings of the corners, and H14 in the Fourth round).
 
 First review
 ------------
@@ -19,17 +19,17 @@ First review
      - serious
      - A reset triggered by a rising comparator edge leaves the switch open whenever RAMP passes VREF without a clean edge (from the operating point, after a VREF dip, on a slow supply ramp), and RAMP parks above VREF.
      - Level-sensitive reset: the switch conducts while the comparator output says RAMP is above VREF and for a minimum width after it. Oscillator benches start RAMP from 0 V.
-     - osc bench: first OSC edge at 0.53 us at tt (run). VREF at 0 V for 10 us, then 0.6 V: OSC resumes 0.51 us after VREF returns and runs at 1.855 MHz over the next eight periods (review vref_dip tt). Supply held at 1.2 V for 10 us inside the 100 us ramp at ss: bias and oscillator had settled 23.5 and 22.4 us before the supply reached 1.62 V, with no parked ramp, so bias_settle_us and first_edge_us are 0 (review startup_hold ss).
+     - osc bench: first OSC edge at 0.53 us at tt (run). VREF at 0 V for 10 us, then 0.6 V: OSC resumes 0.16 us after VREF returns and runs at 1.869 MHz over the next eight periods (review vref_dip tt). Supply held at 1.2 V for 10 us inside the 100 us ramp at ss: bias and oscillator had both settled 23.4 us before the supply reached 1.62 V, with no parked ramp, so bias_settle_us and first_edge_us are 0 (review startup_hold ss).
    * - R2
      - serious
      - The start-up figures could pass a dead bias or an oscillator that stalls after a few edges.
      - The bias must end above 50 mV across the resistor, the first edge starts eight good periods, and OSC must toggle to the end. A failed measure never becomes zero.
-     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. A bias or oscillator that never settles is given the run's whole length after the crossing (at least 60 us), with the reason, so it fails both start-up rows and is never read as zero. The fault startup_tied_off (start-up gates wired to VSS in the netlist and in the layout) gives bias_settle_us of 85 to 103 us at every corner and ramp, and the row fails (run, faults).
+     - benches/measure.py implements the definitions, with unit tests for a dead bias, a stall after 20 edges and a stall near the end. A bias or oscillator that never settles is given the run's whole length after the crossing (at least 60 us), with the reason, so it fails both start-up rows and is never read as zero. The fault startup_tied_off (start-up gates wired to VSS in the netlist and in the layout) gives bias_settle_us of 85.0 to 103.2 us at every corner and ramp, and the row fails (run, faults).
    * - R3
      - serious
      - The first count after reset is one or two short, because the OSC domain's reset synchroniser still holds the gate synchroniser for the first OSC edges.
      - The first window opens only after the OSC domain has come out of reset. In the counter this is done by the probe handshake that precedes every window, whose acknowledge cannot rise before that release.
-     - Logic testbench: reset released at 16 phases of one OSC period at 1 MHz and 5 MHz, first COUNT within one count (sim logic: 0 failures). Proof reads the first DONE: count_error 0.33, 0.27, 0.50 and 0.10 at tt, ss, ff and fs (run).
+     - Logic testbench: reset released at 16 phases of one OSC period at 1 MHz and 5 MHz, first COUNT within one count (sim logic: 0 failures). Proof reads the first DONE: count_error 0.12, 0.37, 0.03, 0.60 and 0.17 at tt, ss, ff, fs and ss_rc_low (run).
    * - R4
      - serious
      - ERR misses a silent oscillator, in the short window because the gate falls before the timeout, and an oscillator that stops mid-window leaves DONE and ERR low.
@@ -39,42 +39,42 @@ First review
      - serious
      - A tester current left on at IFORCE after TEST_IFORCE falls pulls the pin below ground, and the switch's NMOS then draws current from the bias diode node.
      - A shunt NMOS holds the pin side of the switch at VSS while TEST_IFORCE is low.
-     - iforce bench, 5 uA left on when TEST_IFORCE falls at 20 us: lowest pin voltage -2.0 mV, frequency 40 us later within 0.042% of normal mode at tt (run). Rows iforce_pin and iforce_return hold it at every corner.
+     - iforce bench, 5 uA left on when TEST_IFORCE falls at 20 us: lowest pin voltage -2.0 mV, frequency 40 us later within 0.003% of normal mode at tt, and within 0.035% at every corner with 1 or 5 uA (run). Rows iforce_pin and iforce_return hold it at every corner.
    * - R6
      - serious
      - The comparator delay, set by its first-stage time constant, makes the dead time about 5.5% of the period, and a delay that moves with VDD alone breaks the supply row.
      - Dead time budgeted at 6% of the period and at less than 5 %/V. Every delay is set by a bias current.
-     - deadtime bench, 2.5 uA forced, 27 C: dead time 29.6, 33.0, 26.2 and 28.9 ns, that is 5.45, 5.45, 5.38 and 5.27% of the period at tt, ss, ff and fs (row dead_share, run). On the schematic it was 3.2 to 3.6% (Crossings of the corners); the drawn wires added the rest (Design failures, Dead time doubled on the first extraction). It moves 10.0, 7.7, 7.9 and 9.6 %/V from 1.62 to 1.98 V, over the budget of 5 %/V, and the budget stays open. The bench resolves the dead time to about 0.1 ns, so these figures are good to about 1 %/V. The movement costs the frequency about 0.5 %/V, and the supply row is met at every corner (R7).
+     - deadtime bench, 2.5 uA forced, 27 C: dead time 25.9, 29.0, 22.8, 24.2 and 28.0 ns, that is 4.80, 4.83, 4.72, 4.46 and 5.77% of the period at tt, ss, ff, fs and ss_rc_low (row dead_share, run). On the schematic it was 3.2 to 3.6% (Crossings of the corners); the drawn wires added the rest (Design failures, Dead time doubled on the first extraction). From 1.62 to 1.98 V it moves from 26.33 to 25.64 ns at tt, 29.60 to 28.67 ns at ss, 23.06 to 22.61 ns at ff, 24.54 to 24.03 ns at fs and 28.56 to 27.62 ns at ss_rc_low, that is 7.4, 8.9, 5.6, 5.9 and 9.4 %/V, over the budget of 5 %/V, and the budget stays open. The bench now runs at reltol 1e-4. Most of the movement is the gate delays of the reset path and the one-shot at the slow corners and the ramp's start after reset (Design failures, Supply row missed at ss with low R and C). It costs the frequency about 0.5 %/V at ss_rc_low, and the supply row is met at every corner (R7).
    * - R7
      - serious
      - Two terms that grow with VDD were missing from the supply budget: a trigger edge slewed to VDD/2 by a bias-current load, and the reset switch's charge injection.
      - The trigger edge is pulled by an NMOS, the one-shot is timed by a current-starved stage, and the switch has a half-size dummy.
-     - supply bench at 27 C: 0.67, 0.74, 0.79 and 0.68 %/V at tt, ss, ff and fs (run), against the limit of 1 %/V. Comparator delay 21.7 and 21.6 ns and reset width 8.5 and 8.1 ns at 1.62 and 1.98 V at tt, and 19.6 and 19.5 ns, 7.7 and 7.4 ns at ff (run, deadtime).
+     - supply bench at 27 C, reltol 1e-4: 0.43, 0.51, 0.44, 0.38 and 0.86 %/V at tt, ss, ff, fs and ss_rc_low (run), against the limit of 1 %/V. Comparator delay 16.62 and 16.59 ns and reset width 8.42 and 8.05 ns at 1.62 and 1.98 V at tt, and 14.98 and 15.00 ns, 7.47 and 7.19 ns at ff (run, deadtime).
    * - R8
      - serious
      - The comparator's second stage on VBP would switch between saturation and triode every period and kick VBP by a large fraction of its current.
      - A second bias leg through an NMOS mirror biases the comparator and the one-shot. VBP and VBPC are decoupled to VDD by MIM. Bias settling is judged on per-period means.
-     - osc bench: VBP ripple 5.6, 4.6, 8.7 and 4.7 mV at tt, ss, ff and fs (run). The resistor voltage ripples by 0.22 to 0.26% peak to peak on the extracted core against 0.004% on the schematic (``sim osc tt --schematic``), through the drawn wires' coupling to VN and the narrow string. Per-period means of the resistor voltage over the last 5 us of the start-up run vary by at most 1.0e-4% (run, startup).
+     - osc bench: VBP ripple 7.7, 3.7, 8.5, 4.6 and 3.9 mV at tt, ss, ff, fs and ss_rc_low (run). The resistor voltage ripples by 0.054 to 0.063% peak to peak on the extracted core, against 0.22 to 0.26% on the first drawing, through what is left of the wires' coupling to VN and the narrow string. Per-period means of the resistor voltage over the last 5 us of the start-up run vary by at most 6.2e-5% (run, startup).
    * - R9
      - serious
      - The kit's mobility exponent UTE changes from bin to bin, and a pair built from two sizes loses most of its slope.
      - Both sides of the pair are one repeated unit, nfet_01v8 W 7.5 um L 15 um (UTE -1.81 in its bin), three in series on each string, one string on the narrow side and four on the wide side. c is taken from the simulated typical corner.
-     - Ramp current from -40 to 85 C at tt, bias and mirror on the schematic: 1.884 to 3.098 uA, 2.536 uA at 27 C, chord slope 0.383 %/C (review bias_tempco tt). cells/bias.sp shows the one W and L on all 15 pair instances, and the drawn pair row has 15 units of that size (LVS of core).
+     - Ramp current from -40 to 85 C at tt, bias and mirror on the schematic: 1.883 to 3.095 uA, 2.535 uA at 27 C, chord slope 0.383 %/C (review bias_tempco tt). cells/bias.sp shows the one W and L on all 15 pair instances, and the drawn pair row has 15 units of that size (LVS of core).
    * - R10
      - minor
      - The flicker allocation was too small for the kit's noise parameters.
      - At least 150 um^2 for each device of the pair and of the bias PMOS (pair strings 337 um^2, PMOS 162 um^2).
-     - noise bench prints each device's share: at tt the comparator's NMOS mirror load (xcmp.xn2 25.6%, xcmp.xn1 24.4% of sigma_y squared), the bias PMOS xbias.xpa 15.9%, the narrow string's first unit xbias.xn1a 11.8%, xbias.xpb 6.9%, and each poly resistor segment 0.24% (run; the .noise analyses on schematic blocks, the local slope on the extracted core). The total is 0.0121 C rms at tt and 0.0103 C rms at ss. After a first cut with a 1 um^2 mirror load, which gave 80% of the noise and 0.020 C, the load was enlarged to 4 um^2.
+     - noise bench prints each device's share: at tt the comparator's NMOS mirror load (xcmp.xn2 25.6%, xcmp.xn1 24.3% of sigma_y squared), the bias PMOS xbias.xpa 15.9%, the narrow string's first unit xbias.xn1a 12.1%, xbias.xpb 6.9% (run; the .noise analyses on schematic blocks, the local slope on the extracted core). The total is 0.0120 C rms at tt and 0.0102 C rms at ss. After a first cut with a 1 um^2 mirror load, which gave 80% of the noise and 0.020 C, the load was enlarged to 4 um^2.
    * - R11
      - minor
      - Quantization was taken as 1/sqrt(12) count instead of 0.41 count with random start and end phases.
      - Noise table corrected. The model draws a random start phase for every window.
-     - The model bench runs ten steps of the fractional count at its corner's temperature, twenty noiseless conversions each (``signoff sim signoff/thermo.toml model --samples 0``, 2026-12-23). At ss the rms count error is 0.41 count on average over the steps and 0.51 at the worst step, and model.noise_c_rms, which holds quantization and analog noise together, is 0.0258 C.
+     - The model bench runs ten steps of the fractional count at its corner's temperature, twenty noiseless conversions each (run). At ss the rms count error is 0.38 count on average over the steps and 0.52 at the worst step, and model.noise_c_rms, which holds quantization and analog noise together, is 0.0310 C. With flicker shared between successive windows that figure also holds the slow wander over 200 conversions; their two-sample deviation is 0.0224 C.
    * - R12
      - minor
      - A comparator tail on VBP left 70 mV of headroom at ss, -40 C, 1.62 V.
      - Tails from the second leg, input pair body tied to its source.
-     - Comparator at its balance point (both inputs at 0.6 V) at ss, -40 C, 1.62 V, with the ten-unit tail of 2.69 uA: tail Vds 0.310 V against Vdsat 0.068 V, a margin of 0.24 V (review cmp_headroom ss, with --schematic, which device parameters need).
+     - Comparator at its balance point (both inputs at 0.6 V) at ss, -40 C, 1.62 V, with the twelve-unit tail of 2.68 uA: tail Vds 0.300 V against Vdsat 0.068 V, a margin of 0.23 V (review cmp_headroom ss, with --schematic, which device parameters need).
 
 Second review
 -------------
@@ -95,7 +95,7 @@ A second reading of the plan found three more cases. The first and the third hel
      - iforce bench at 1 and 5 uA forced: 0.786 and 3.824 MHz at tt, and back in normal mode within 0.014% (sim iforce). Rows iforce_low, iforce_high and iforce_return hold it at every corner.
    * - 2
      - After a timed-out window the acknowledge can still be high, so the next window's rise phase passes at once and the counter, never cleared, adds both windows with ERR low. An oscillator that restarts after the gate rises loses counts without ERR.
-     - Every window is preceded by a probe handshake whose acknowledge must rise and fall within the phase timeouts. Both edges of the window's acknowledge must also come within twice the probe's fall delay plus four CLK cycles, or the conversion ends with ERR.
+     - Every window is preceded by a probe handshake whose acknowledge must rise and fall within the phase timeouts. Both edges of the window's acknowledge must also come within twice the probe's fall delay plus four CLK cycles, or the conversion ends with ERR. The watchdog and this rise check were replaced after the fourth round (H1): the watchdog now runs from the window gate's rise with 32 CLK cycles, and the rise check is gone.
      - Logic testbench: an oscillator stopped mid-window with the acknowledge high and restarted in the next window, and one restarting 50 us after the gate rises, in both window lengths. Every DONE with ERR low carries a count within one of f times the window (sim logic: 0 failures). An outage that starts and ends inside one window, or a restart within about four OSC periods of the gate's fall, cannot be seen by any handshake, so the counter has a rate watchdog in the CLK domain. It follows a toggle of the OSC domain through its own synchroniser and ends the window with ERR after 30 CLK cycles (1.875 us) without progress, between the slowest legal period (0.6 MHz, 1.67 us) and the shortest outage to catch (2 us). The testbench covers outages of 2, 10 and 100 us inside a window and restarts just before the gate falls, in both window lengths, and 0.588 MHz without ERR (``bash tests/logic/run.sh``: 0 failures). With the watchdog disabled in a copy, 34 checks fail. A stall shorter than about 1.9 us is still not seen.
    * - 3
      - The trim words had no equation, width, sign or scale, so the tester and the logic could read them differently.
@@ -374,16 +374,16 @@ Each block got its shortest bench that exercises it:
      - none
    * - tt, 10 fixed-seed samples, extracted core
      - tempco
-     - slope 0.365 to 0.377 %/C, residual 0.10 to 0.14 C with the curvature refitted on the extracted tt run
+     - slope 0.366 to 0.384 %/C, residual 0.06 to 0.13 C with the curvature refitted on the extracted tt run (second drawing)
      - met (0.20 %/C, 2.0 C)
      - none
    * - ss, 5 fixed-seed samples, extracted core
      - startup
-     - bias settled after 8.7 to 9.8 us and first edge after 6.5 to 6.7 us with the 1 us ramp. With the 100 us ramp both had settled 23 to 32 us before the supply crossed 1.62 V, so both read 0.
+     - bias settled after 9.7 to 10.2 us and first edge after 6.7 to 7.1 us with the 1 us ramp (second drawing). With the 100 us ramp both had settled 24 to 32 us before the supply crossed 1.62 V, so both read 0.
      - met (20 and 50 us)
      - none
 
-Each crossing row comes from ``cross BENCH CASE``. The schematic mismatch rows come from ``signoff sim signoff/thermo.toml tempco --corner tt --samples 10 --schematic`` and ``signoff sim signoff/thermo.toml startup --corner ss --samples 5 --at ramp_us=1,100 --schematic``, run on 2026-12-22 with the committed curvature of that day (c = 1.21812e-4). The rows on the extracted core come from ``make mismatch``, the same two commands without ``--schematic``, on 2026-12-23 with the final core and c = 8.15944e-5.
+Each crossing row comes from ``cross BENCH CASE``. The schematic mismatch rows come from ``signoff sim signoff/thermo.toml tempco --corner tt --samples 10 --schematic`` and ``signoff sim signoff/thermo.toml startup --corner ss --samples 5 --at ramp_us=1,100 --schematic``, run on 2026-12-22 with the committed curvature of that day (c = 1.21812e-4). The rows on the extracted core come from ``make mismatch``, the same two commands without ``--schematic``, on 2026-12-23 with the core as drawn the second time and c = 8.15944e-5.
 
 The one mend, XN3 at W 1, restores the pull-down that the second stage had before the drawn core resized it. It costs margin at ff, where the residual with the committed curvature rose from 0.90 C to 1.52 C (``sim tempco ff --schematic``), still inside 2.0 C. Every row of signoff/thermo.toml at tt, ss, ff and the new fs corner was run again on the schematic after it:
 
@@ -477,24 +477,141 @@ A third reading covered the drawn core, the two configurations, the model and th
      - serious
      - signoff builds a listed cell's schematic only from its own files, other listed cells and the kit. cells/core.sp calls bias, mirror and osc without including them, so extraction and LVS of core would stop at the missing subcircuits.
      - core has a cell entry in signoff/thermo.toml and signoff/core.toml whose schematic lists core.sp, bias.sp, mirror.sp, osc.sp, comparator.sp and oneshot.sp.
-     - ``signoff extract signoff/thermo.toml core`` and ``signoff extract signoff/core.toml core`` both write build/extracted/core.spice (111 devices, dummies and fingers counted one by one, and 261 wiring capacitors). ``signoff run signoff/core.toml`` in the CI run: 93 devices and 6 ports match.
+     - ``signoff extract signoff/thermo.toml core`` and ``signoff extract signoff/core.toml core`` both write build/extracted/core.spice (133 devices, dummies and fingers counted one by one, and 281 wiring capacitors on the second drawing). ``signoff run signoff/core.toml`` in the run: 95 devices and 6 ports match.
    * - T2
      - serious
      - The extracted core is flat and signoff renames a probe only from the extracted cell's instance at the top of the deck, so probes through an outer instance find nothing. Under a layout fault only the top cell's labels survive, and ramp was not labelled.
      - Every bench instantiates xcore beside xring (output buffer, IFORCE switch, decoupling), cells/thermo.sp is core plus ring, probes are written from xcore, and ramp and xbias_vr are labelled in the core's top cell.
-     - osc bench at tt prints vres_ripple_pct with no missing vector on the extraction (0.243%, ``sim osc tt``) and on the schematic (0.0040%, ``sim osc tt --schematic``). The layout fault short_resistor_strips fails the row f27_core at ff with 8.53 MHz, a failed row and not a crash (``signoff run signoff/core.toml`` in the CI run).
+     - osc bench at tt prints vres_ripple_pct with no missing vector on the extraction (0.061%, run) and on the schematic (0.0040% on the first circuit, ``sim osc tt --schematic``). The layout fault short_resistor_strips fails the row f27_core at ff with 8.66 MHz, a failed row and not a crash (``signoff run signoff/core.toml`` in the run).
    * - T3
      - serious
      - The model bench had no source for its noise, because the Allan deviation exists only in the noise bench's folder, which is never run at ff.
      - The model bench runs the noise deck's .noise analyses and oscillator runs itself and applies benches/allan.py to its own folder.
-     - benches/model/run.py writes the noise deck into its own folder, runs it and applies benches/allan.py there. ``signoff sim signoff/thermo.toml model --samples 0`` ran it at all four corners with no noise bench beside it. At ff it gave sigma_y 4.31e-5 and model.noise_c_rms 0.0160 C. The fault comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) raises the analog estimate at tt from 0.0121 to 0.068 C on the noise bench (``signoff sim signoff/thermo.toml noise --corner tt --samples 0`` in a patched copy), and in the CI run of commit 49fc7f9 it fails noise_total with 0.064 C rms at tt and 0.050 C rms at ss.
+     - benches/model/run.py writes the noise deck into its own folder, runs it and applies benches/allan.py there. The run has it at all five corners with no noise bench beside it. At ff it gave sigma_y 4.30e-5 and model.noise_c_rms 0.0314 C. The fault comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) raised the analog estimate at tt from 0.0121 to 0.068 C on the noise bench on the first drawing (``signoff sim signoff/thermo.toml noise --corner tt --samples 0`` in a patched copy), and in the run it fails noise_total with 0.168 C rms at tt and 0.127 C rms at ss.
    * - T4
      - serious
      - A fixed dead time bows the model against the circuit, whose dead time scales as 1/I, by about 0.75 C after trim at tt.
      - The dead time is a charge, f = I / (C VREF + Q_dead), fitted from block runs at three temperatures, and a project row compares the model's chord slope with the transistor oscillator.
-     - The model bench fits Q_dead from IFORCE runs at -40, 27 and 85 C, each at the ramp current that the bias gives there, and runs the normal-mode oscillator at the same temperatures. Project row model_slope (within 2%), same runs: 0.21, 0.24, 0.19 and 0.29% at tt, ss, ff and fs. After the two-point trim and the committed curvature, the model reads 26.93 C at 27 C at tt where the transistors read 27.04 C (ss 27.75 against 27.75, ff 25.72 against 25.79, fs 26.24 against 26.58).
+     - The model bench fits the dead time from IFORCE runs at 1, 3 and 5 uA at -40, 27 and 85 C (H5, P2) and runs the normal-mode oscillator at the same temperatures. Project row model_slope (within 2%): 0.013, 0.018, 0.015, 0.016 and 0.005% at tt, ss, ff, fs and ss_rc_low (run). After the two-point trim and the committed curvature, the model reads 27.00 C at 27 C at tt where the transistors read 27.00 C (ss 27.77 against 27.75, ff 25.56 against 25.58, fs 25.96 against 26.01, ss_rc_low 27.05 against 27.03).
    * - T5
      - minor
      - The CI table left out several benches, the faults and the serial DRC, LVS and extraction, and the stock flow was to run twice.
      - The flow runs once, inside its bench, and CI is timed again on the extracted core.
-     - One ``.ci/run`` on a clean clone with an empty HOME, with the fs corner and every transistor row on the extracted core: 1,001 s (16.7 minutes) on 8 cores before the model, the conversion block and the flow. With them, the model bench at four corners, the flow bench once and the fault comparator_load_minimum, one ``.ci/run`` of commit 49fc7f9 took 1,410 s (23.5 minutes) on 8 cores, recorded in the README. The flow ran once, inside its bench. No bench was shortened.
+     - One ``.ci/run`` on a clean clone with an empty HOME, with the fs corner and every transistor row on the extracted core: 1,001 s (16.7 minutes) on 8 cores before the model, the conversion block and the flow, and 1,410 s with them (commit 49fc7f9). With the corner ss_rc_low, the new model bench and the fifth fault, the run of commit 285690e took 1,786 s (29.8 minutes) on 8 cores, with the start-up bench at Gear integration and 2 ns steps, which halves its runs and moves its figures by under 0.05 us. The flow ran once, inside its bench, and no row was dropped.
+
+Fourth round
+------------
+
+The built macro was then run against cases that it was never tuned on: the logic in Icarus with short pulses, forced synchroniser resolutions, stops, resets and stalls, the conversion block against its page in exact rationals, the whole extracted oscillator at temperatures off the model's fit grid, the model under changes inside a window, and the drawn core's GDS and extraction measured for centroids, coverage, well edges, couplings and area, together with four benches at six crossings. These runs were made apart from the project's own benches, and the project does not hold them. Each finding below was fixed as its row says. The second drawing of the core, the three circuit changes that followed it and the new model come from this round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - H1
+     - serious
+     - The start of a window was not watched. The rate watchdog armed only once the window's acknowledge had been seen, and the rise check's limit grew with the probe's delay, so an outage of 30 us inside one window (caught) and one of 45 us from the next window's gate rise gave DONE with ERR low and a count 91 short at 2 MHz.
+     - The progress toggle flips at every OSC edge, and the watchdog runs from the gate's rise to the capture with one limit of 32 CLK cycles. The probe's limit is gone.
+     - Logic testbench: the pairs 30 and 45 us, 40 and 50 us, 60 and 55 us at 2 MHz and 1.34 MHz in both window lengths end with ERR, and every DONE with ERR low is within one count (``bash tests/logic/run.sh``, 0 failures in the run). On the counter before the fix the same testbench failed 18 checks, with 8102, 8092 and 8082 counts against 8192 at 2 MHz (Design failures). The fault watchdog_armed_at_ack, a patch that arms the watchdog at the acknowledge again, fails logic_bench with 20 failed checks in the run.
+   * - H2
+     - minor
+     - Some single stalls of 2.0 to 3.2 us at 0.62 to 0.90 MHz gave no ERR and counts up to 3 short, although the datasheet said that every stall of 2 us or more is caught.
+     - The datasheet states the stall that the watchdog cannot see, in time and in counts, from 0.6 to 5 MHz.
+     - Logic testbench: the bound printed from the counter's limit and synchroniser, 0.21 to 0.40 us at 0.6 MHz and 1.68 to 1.86 us at 5 MHz (0.24 and 9.31 counts), and single stalls at eight phases at both ends. Just under the lower bound no conversion has ERR, just over the upper bound every one does, and none without ERR is short by more than one count plus the stall's cycles.
+   * - H3
+     - minor
+     - The SDC timed OSC at 250 ns with 50 % duty, while the counter is tested to 5 MHz with 3 ns pulses, and the count's path into the CLK domain had no bound. The worst hold slack, 0.084 ns, lay under the flow's own margin.
+     - OSC at 200 ns with a 3 ns high time, false paths into the synchronisers' first stages, a 62.5 ns bound on the count's path, hold slack of at least 0.1 ns (P5).
+     - Flow bench in the run: 0 route violations, worst setup slack 37.06 ns, worst hold slack 0.194 ns (row flow_hold_margin, at least 0.1 ns), count path 60.92 ns against its bound (row flow_count_path). flow/timing.tcl stops when a capture of the count is unbounded or another crossing is timed.
+   * - H4
+     - minor
+     - The page Conversion and trim words was not bit-exact. It rounded T_LIN before the curvature in one place and not in another, and four truncations of the logic were unstated, so a tester could not reproduce TEMP.
+     - The page gives the integer algorithm step by step with its widths, four truncations and one rounding, and a worked example.
+     - Logic testbench: TEMP equals its own copy of the page's algorithm in all 19,602 conversions and lies within 0.516 LSB of the real-number equations.
+   * - H5
+     - serious
+     - The model ran 0.38 to 0.59 % fast against the whole oscillator in normal mode, because C VREF and Q_dead were fitted in IFORCE mode as if the ramp current were the forced current.
+     - The fit takes the mirror's copy, C from the ramp's slope and the forced oscillator at 1, 3 and 5 uA. The normal-mode oscillator at -40, 27 and 85 C is a check that the fit never sees.
+     - Row model_normal (within 0.1 %), model bench in the run: 0.015, 0.014, 0.009, 0.016 and 0.010 % at tt, ss, ff, fs and ss_rc_low. Three attempts on the way are in Design failures (Dead time not linear in 1/I, Model 0.12 to 0.18 % off at fs).
+   * - H6
+     - serious
+     - The model read its frequency once before the window and held it, so a 1 C/ms ramp through a full window gave 58 counts too few, and OSC_OUT and COUNT disagreed.
+     - The model integrates the oscillator's phase through every change of its inputs, and COUNT and OSC_OUT come from that phase.
+     - Row model_ramp (within one count): 0.05, 0.31, 0.27, 0.66 and 0.58 counts at tt, ss, ff, fs and ss_rc_low, with noise off for this check.
+   * - H7
+     - minor
+     - In IFORCE mode the model scaled its dead time with the forced current while the circuit's followed its own bias, -2.0 to +1.4 % at tt.
+     - The dead time follows the current at the bias diode node, which in IFORCE mode is the forced current, because the narrow side, the second leg, the comparator and the one-shot follow it there (P2).
+     - Row model_forced (within 0.5 %), 1 and 5 uA forced at 0 and 65 C, temperatures the fit does not use: 0.009, 0.018, 0.020, 0.090 and 0.011 % at tt, ss, ff, fs and ss_rc_low.
+   * - H8
+     - minor
+     - The model drew the full window's Allan deviation for the short window too, 4.2 times too low there, and independent draws let averaged conversions improve as 1/sqrt(N).
+     - White frequency noise whose variance falls as 1/window, and a flicker of six first-order stages from 16 us to 1 s shared by successive windows, both set from the noise analysis.
+     - Row model_allan (within 20 %), the model's Allan deviation from its phase at 16 us and 4.096 ms against benches/allan.py's: 1.9, 1.7, 2.0, 1.6 and 2.0 % at tt, ss, ff, fs and ss_rc_low. At tt the analysis gives 1.85e-4 at 16 us and 4.49e-5 at 4.096 ms, and the model 1.85e-4 and 4.41e-5.
+   * - H9
+     - serious
+     - The comparator's RAMP fingers sat 0.5 um from the edge of their n-well and the VREF fingers 5.7 and 6.7 um, the pair had no dummies, and its centroids were 0.5 um apart.
+     - A B B A on one centroid, dummies at both ends, every input finger the same distance from its well edge. The kit's documentation states no well-proximity distance, so the project takes 2.0 um.
+     - Command bench layout of ``signoff/core.toml`` in the run: every input finger 2.2 um from its well edge, spread 0 um, centroid offset 0 um (rows well_gap, well_gap_spread and pair_centroid).
+   * - H10
+     - serious
+     - The ramp MIM covered the matched PMOS row unevenly, 46 to 100 % of each finger's gate, and three of eight cascodes.
+     - No MIM over the nfet pair, the PMOS row with its cascodes or the comparator pair. The VBP and VBPC decaps lie over the bias resistor and the leak.
+     - Command bench layout: MIM area over the gates of those three groups 0, 0 and 0 um^2 (rows mim_nfet_pair, mim_pmos, mim_comparator).
+   * - H11
+     - minor
+     - VREF ran 32 um beside OSC (3.4 fF), and VBP2 ran 205 um through the one-shot's channel with 15.5 fF to switching nets.
+     - Quiet nets are kept away from switching ones, with grounded shields where they cross.
+     - Command bench layout, each quiet net's coupling to all switching nets together (rows quiet_*, under 0.5 fF): VREF 0.32, VBP2 0.40, VBP 0.007, VBPC 0.09 and the resistor node 0 fF. RAMP's coupling to the reset path and one-shot fell from 4.9 to 1.3 fF (extraction of the second drawing).
+   * - H12
+     - minor
+     - No guard ring, the resistor row partly untapped, and the pair's substrate tap on a VSS track that also carried the reset switch's current.
+     - p-tap ring round the nfet pair and resistor, n-tap rings round the PMOS row and the comparator pair, and a VSS rail of its own for the oscillator, meeting the ring only at the VSS port.
+     - Drawn so in layout/core.py and checked by reading the GDS (doc/core_layout.png). A capacitance-only extraction has no substrate, so no bench sees it; the rule stands in.
+   * - H13
+     - minor
+     - Devices and MIMs covered 20.9 % of the core's 24,221 um^2 box.
+     - The core is drawn again into at most 12,000 um^2, with 31.1 by 12 um kept free beside the cascodes for later work.
+     - Row core_area of signoff/core.toml: 11,768 um^2 (148.2 by 79.4 um).
+   * - H14
+     - serious
+     - The supply row at ss transistors with low R and C (27 C, extracted core) gave 1.14 %/V against the specification's 1.0 %/V.
+     - ss_rc_low is a corner of signoff/thermo.toml, and every row runs there. The second drawing cut the reset path's wire and the couplings, the bias PMOS cascodes and the mirror's output cascode went to W 8 L 2, which halves the loop's own supply movement, and the comparator tail to 12 units (Design failures, Supply row missed at ss with low R and C).
+     - supply bench at ss_rc_low in the run: 0.86 %/V. deadtime bench there: 28.56 ns at 1.62 V and 27.62 ns at 1.98 V (9.4 %/V), 5.77 % of the period (row dead_share, at most 6 %).
+
+Fifth round
+-----------
+
+A reading of the plan's repairs and of its chopped mirror mode corrected three of the first fixes before they were built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - P1
+     - serious
+     - A watchdog armed at the gate's rise with a one-period limit would trip on every good conversion at ss -40 C and with 1 uA forced, because the progress toggle then flipped only once the gate's copy was high, and a three-period limit would let a 5 us stall at 3.5 MHz lose about 18 counts with ERR low.
+     - The progress toggle runs free, and one limit of 32 CLK cycles holds from the gate's rise to the capture.
+     - Logic testbench: 0.576 MHz (0.6 MHz less 4 %) from reset, 40 short and 4 full windows without ERR, longest gap 28 cycles against 32; a 2.5 us outage at 5 MHz caught in both window lengths; the outage pairs of H1.
+   * - P2
+     - serious
+     - The plan's dead time from the internal bias was wrong in IFORCE mode, and fitting C VREF and Q_dead to the normal-mode runs would have made the check on them zero by construction.
+     - t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP), with I_VBP the bias current in normal mode and the forced current in IFORCE mode. The third term was added when the first two left the model 0.19 to 0.44 % fast (Design failures). Neither check is used by the fit.
+     - Rows model_normal and model_forced in the run (H5, H7).
+   * - P5
+     - serious
+     - A derated hold slack of at least 0.1 ns failed with the flow's margin at 0.1 ns, because the 5 % derate comes after repair, and the installed OpenSTA has no -datapath_only, while asynchronous clock groups would override a bound on the count's path.
+     - HOLD_SLACK_MARGIN 0.2 ns, false paths into the synchronisers instead of clock groups, and set_max_delay -ignore_clock_latency 62.5 on the count's path.
+     - Flow bench in the run (H3): hold 0.194 ns, count path 60.92 ns.
+
+R6 stays open. With the second drawing the deadtime bench in the run gives the dead time moving 7.4, 8.9, 5.6, 5.9 and 9.4 %/V from 1.62 to 1.98 V at tt, ss, ff, fs and ss_rc_low, against the budget of 5 %/V. Most of it is gate delays of the reset path and one-shot at the slow corners, and the ramp's start after reset. The supply row is met at every corner.

@@ -1,6 +1,6 @@
 # gerant-thermo
 
-A temperature-to-digital sensor macro on SKY130 (sky130A) for a sub-GHz radio, whose firmware reads it to compensate the crystal reference. A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies it into a 2 pF MIM capacitor, which ramps up to VREF (0.6 V from the bench) and is then discharged by a comparator and a one-shot. The oscillator runs at 1.86 MHz at 27 C on the typical corner and rises by about 0.37 %/C. A SystemVerilog counter counts its cycles during 2^16 cycles of the 16 MHz reference (4.096 ms), so COUNT follows temperature, and a conversion block turns COUNT into a trimmed temperature TEMP. doc/datasheet.md describes the macro for its users.
+A temperature-to-digital sensor macro on SKY130 (sky130A) for a sub-GHz radio, whose firmware reads it to compensate the crystal reference. A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies it into a 2 pF MIM capacitor, which ramps up to VREF (0.6 V from the bench) and is then discharged by a comparator and a one-shot. The oscillator runs at 1.87 MHz at 27 C on the typical corner and rises by about 0.37 %/C. A SystemVerilog counter counts its cycles during 2^16 cycles of the 16 MHz reference (4.096 ms), so COUNT follows temperature, and a conversion block turns COUNT into a trimmed temperature TEMP. doc/datasheet.md describes the macro for its users.
 
 ```
  VDD  VREF                                                CLK RST_N START TEST_SHORT
@@ -18,48 +18,55 @@ The circuits are hand-written SPICE subcircuits in cells/, one block a file, wit
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of the project at commit 49fc7f9 on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`. Every transistor row of the macro runs on the extracted core with the ring as a schematic. signoff's tables mark these rows "schematic", and each run's cells.spice holds the core as extracted by Magic beside the ring's schematic. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C), which the project added after a crossing run; rows marked 27 C set that temperature at each corner's process and supply.
+The figures below come from one `.ci/run` on a clean clone of the project at commit 285690e on 2026-12-23, that is `signoff run signoff/core.toml` and `signoff run signoff/thermo.toml`, which both ended SIGNOFF PASS. Every transistor row of the macro runs on the extracted core with the ring as a schematic. signoff's tables mark these rows "schematic", and each run's cells.spice holds the core as extracted by Magic beside the ring's schematic. The noise bench is the exception: its .noise analyses use separate schematic instances of bias, mirror and comparator, because capacitance-only parasitics do not move noise below 1 MHz, and only its oscillator runs use the extracted core. Corners are tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C), and two that the project added after crossing runs, fs (1.62 V, 85 C) and ss_rc_low (ss transistors with low R and C, 1.62 V, -40 C); rows marked 27 C set that temperature at each corner's process and supply.
 
-| Row | Limit | tt | ss | ff | fs | Source | Status |
-|---|---|---|---|---|---|---|---|
-| f27, MHz at 27 C | 1.0 to 4.0 | 1.855 | 1.340 | 2.756 | 1.851 | extracted core | met |
-| f27_mismatch, 20 fixed-seed samples at tt, MHz | 1.0 to 4.0 | 1.742 to 1.900 | | | | extracted core | met |
-| slope, %/C | at least 0.20 | 0.372 | 0.353 | 0.402 | 0.379 | extracted core | met |
-| residual, C | within 2.0 (stretch 1.0) | 0.08 | 0.77 | 1.21 | 0.54 | extracted core | met; stretch missed at ff |
-| residual_fs, C, at 1.62 / 1.98 V (own row) | within 2.0 | | | | 0.54 / 0.47 | extracted core | met |
-| supply, %/V at 27 C | at most 1.0 | 0.67 | 0.74 | 0.79 | 0.68 | extracted core | met |
-| noise, C rms (estimate from .noise) | at most 0.035 (stretch 0.02) | 0.0121 | 0.0103 | | | schematic blocks | met, stretch met |
-| noise_total, C rms, 200 full-window conversions | at most 0.05 | 0.0184 | 0.0258 | | | model | met |
-| startup_bias, us, ramp 1 us / 100 us | at most 20 | 9.5 / 0 | 9.7 / 0 | 10.0 / 0 | 11.1 / 0 | extracted core | met |
-| startup_edge, us, ramp 1 us / 100 us | at most 50 | 7.3 / 0 | 6.6 / 0 | 7.6 / 0 | 7.9 / 0 | extracted core | met |
-| idd, uA | at most 28 | 19.0 | | | | extracted core | met |
-| proof_typical and proof, counts | within 1 | 0.33 | 0.27 | 0.50 | 0.10 | extracted core, counter in d_cosim | met |
-| model_f27, % | within 2 | 0.43 | 0.45 | 0.45 | 0.47 | model against extracted core | met |
-| model_slope, % of the chord slope (own row) | within 2 | 0.21 | 0.24 | 0.19 | 0.29 | model against extracted core | met |
-| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | | Icarus, counter and thermo_digital | met |
-| flow_routed, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 38.87, 0.084 | | | | stock OpenROAD flow, slow and fast corners | met |
+| Row | Limit | tt | ss | ff | fs | ss_rc_low | Source | Status |
+|---|---|---|---|---|---|---|---|---|
+| f27, MHz at 27 C | 1.0 to 4.0 | 1.868 | 1.350 | 2.777 | 1.868 | 2.898 | extracted core | met |
+| f27_mismatch, 20 fixed-seed samples at tt, MHz | 1.0 to 4.0 | 1.780 to 1.919 | | | | | extracted core | met |
+| slope, %/C | at least 0.20 | 0.374 | 0.354 | 0.405 | 0.384 | 0.402 | extracted core | met |
+| residual, C | within 2.0 (stretch 1.0) | 0.08 | 0.86 | 1.42 | 0.94 | 0.38 | extracted core | met; stretch missed at ff |
+| residual_fs, C, at 1.62 / 1.98 V (own row) | within 2.0 | | | | 0.94 / 1.09 | | extracted core | met |
+| supply, %/V at 27 C | at most 1.0 | 0.43 | 0.51 | 0.44 | 0.38 | 0.86 | extracted core | met |
+| noise, C rms (estimate from .noise) | at most 0.035 (stretch 0.02) | 0.0120 | 0.0102 | | | | schematic blocks | met, stretch met |
+| noise_total, C rms, 200 full-window conversions | at most 0.05 | 0.0321 | 0.0310 | | | | model | met |
+| startup_bias, us, ramp 1 us / 100 us | at most 20 | 10.3 / 0 | 10.0 / 0 | 10.2 / 0 | 11.3 / 0 | 8.4 / 0 | extracted core | met |
+| startup_edge, us, ramp 1 us / 100 us | at most 50 | 7.5 / 0 | 6.9 / 0 | 7.8 / 0 | 8.6 / 0 | 6.4 / 0 | extracted core | met |
+| idd, uA | at most 28 | 20.1 | | | | | extracted core | met |
+| proof_typical and proof, counts | within 1 | 0.12 | 0.37 | 0.03 | 0.60 | 0.17 | extracted core, counter in d_cosim | met |
+| model_f27, % | within 2 | 0.012 | 0.004 | 0.009 | 0.016 | 0.010 | model against extracted core | met |
+| logic_bench and logic_reset | 0 and 0 | 0 and 0 | | | | | Icarus, counter and thermo_digital | met |
+| flow_routed, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, 37.06, 0.194 | | | | | stock OpenROAD flow, slow and fast corners | met |
 
-The curvature constant c = 8.15944e-5 per C in benches/curvature.txt is written by `make curvature` from the tempco bench at tt on the extracted core. A start-up time of 0 means that the bias or the oscillator had settled before the supply ramp reached 1.62 V. The project's own rows hold the IFORCE mode and the dead time, in the same run:
+The curvature constant c = 8.15944e-5 per C in benches/curvature.txt was written by `make curvature` from the tempco bench at tt on the first drawing of the core and is kept, because the residual at tt is 0.08 C on the second. A start-up time of 0 means that the bias or the oscillator had settled before the supply ramp reached 1.62 V. The project's own rows, in the same run:
 
-| Row | Limit | tt | ss | ff | fs |
-|---|---|---|---|---|---|
-| iforce_low, MHz with 1 uA forced | 0.6 to 1.0 | 0.750 | 0.672 | 0.841 | 0.742 |
-| iforce_high, MHz with 5 uA forced | 3.0 to 5.0 | 3.624 | 3.265 | 4.055 | 3.594 |
-| iforce_return, % after TEST_IFORCE falls | at most 0.1 | 0.042 | 0.026 | 0.022 | 0.014 |
-| iforce_pin, V, lowest IFORCE pin | at least -0.1 | -0.002 | -0.002 | -0.002 | -0.003 |
-| dead_share, % of the period, 2.5 uA forced, 27 C | at most 6 | 5.45 | 5.45 | 5.38 | 5.27 |
+| Row | Limit | tt | ss | ff | fs | ss_rc_low |
+|---|---|---|---|---|---|---|
+| iforce_low, MHz with 1 uA forced | 0.6 to 1.0 | 0.754 | 0.676 | 0.845 | 0.748 | 0.838 |
+| iforce_high, MHz with 5 uA forced | 3.0 to 5.0 | 3.656 | 3.293 | 4.099 | 3.668 | 4.068 |
+| iforce_return, % after TEST_IFORCE falls, 1 / 5 uA | at most 0.1 | 0.017 / 0.003 | 0.006 / 0.016 | 0.009 / 0.025 | 0.035 / 0.012 | 0.015 / 0.029 |
+| iforce_pin, mV, lowest IFORCE pin | at least -100 | -2.0 | -2.0 | -2.0 | -2.7 | -2.0 |
+| dead_share, % of the period, 2.5 uA forced, 27 C | at most 6 | 4.80 | 4.83 | 4.72 | 4.46 | 5.77 |
+| model_slope, % of the chord slope | within 2 | 0.013 | 0.018 | 0.015 | 0.016 | 0.005 |
+| model_normal, % against the normal-mode oscillator at -40, 27, 85 C | within 0.1 | 0.015 | 0.014 | 0.009 | 0.016 | 0.010 |
+| model_forced, % against 1 and 5 uA forced at 0 and 65 C | within 0.5 | 0.009 | 0.018 | 0.020 | 0.090 | 0.011 |
+| model_ramp, counts under a 1 C/ms ramp | within 1 | 0.05 | 0.31 | 0.27 | 0.66 | 0.58 |
+| model_allan, % at 16 us and 4.096 ms | within 20 | 1.9 | 1.7 | 2.0 | 1.6 | 2.0 |
+| flow_hold_margin, ns | at least 0.1 | 0.194 | | | | |
+| flow_count_path, ns against its 62.5 ns bound | at least 0 | 60.92 | | | | |
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) ends SIGNOFF PASS:
 
 | Item | Limit | Result |
 |---|---|---|
-| f27_core, MHz at 27 C, core with its next stage's load | 1.0 to 4.0 | 1.855, 1.340 and 2.756 at tt, ss and ff |
+| f27_core, MHz at 27 C, core with its next stage's load | 1.0 to 4.0 | 1.868, 1.350 and 2.776 at tt, ss and ff |
 | DRC, kit's KLayout deck and Magic's full rules | no violation | no violation |
-| LVS | match | 93 devices and 6 ports match |
-| core.area_um2 (reported only) | | 24,221 um^2 (245.6 by 98.6 um) |
-| core.wiring_fF (reported only) | | 1,295 fF |
+| LVS | match | 95 devices and 6 ports match |
+| core_area (own row), um^2 | at most 12,000 | 11,768 (148.2 by 79.4 um) |
+| core.wiring_fF (reported only) | | 1,119 fF |
+| layout review (own rows) | see Drawn core | met |
 
-Four planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.53 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85 to 103 us, comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) fails noise_total with 0.064 C rms at tt and 0.050 C rms at ss, and counter_early_capture fails logic_bench with 169 failed checks.
+Five planted faults are caught in that run. short_resistor_strips (the bias resistor drawn with 36 um strips instead of 63 um) fails f27_core at ff with 8.66 MHz, startup_tied_off (start-up gates wired to VSS in the netlist and the layout) fails startup_bias with 85.0 to 103.2 us, comparator_load_minimum (the comparator's mirror load netlisted and drawn as minimum devices) fails noise_total with 0.168 C rms at tt and 0.127 C rms at ss, counter_early_capture fails logic_bench with 313 failed checks, and watchdog_armed_at_ack (the rate watchdog armed at the window's acknowledge instead of the gate's rise) fails it with 20.
 
 ![Frequency and residual over temperature](doc/tempco.png) ![Start-up at tt](doc/startup.png)
 
@@ -67,15 +74,19 @@ The plots are made by `make plots` from fresh runs on the extracted core, and th
 
 ## Model
 
-The model bench (benches/model/run.py) is one command at each corner. It runs the ramp current of bias and mirror at seven temperatures, the oscillator in IFORCE mode at -40, 27 and 85 C with the current that the bias gives there, and the noise deck with benches/allan.py in its own folder. It fits one parameter set, runs the whole transistor oscillator in normal mode at the same three temperatures, and runs model/thermo_model.sv in Icarus. The model's current is quadratic in temperature, its frequency is f = I / (C VREF + Q_dead) with the dead time as a charge, and each window draws a fractional frequency error from the corner's Allan deviation. The model bench prints model.f27_error_pct, model.slope_error_pct and model.noise_c_rms, the rms error of 200 full-window conversions at the corner's temperature. model/thermo_model_corners.svh holds the four parameter sets for chip simulations and is written by benches/model/params.py.
+The model bench (benches/model/run.py) is one command at each corner. Its block runs are the ramp current of bias and mirror at seven temperatures, taken on the very core that the other runs simulate with its ramp node held at half of VREF, the mirror's copy of a forced current at -40, 27 and 85 C, the oscillator in IFORCE mode at 1, 3 and 5 uA at the same temperatures, and the noise deck with benches/allan.py in its own folder. From them it fits one set: a cubic ramp current, the mirror's gain and offset as quadratics in temperature, C from the ramp's slope, and a dead time set by the current at the bias diode node,
 
-Longer records run on the model through the conversion block, outside CI: `make model-runs` then `make model-conversions` (1000 conversions at 27 C, tt and ss) and `make model-sweep` (one conversion at every degree from -40 to 85 C, tt, ss and ff, with the tester's trim and the committed curvature). The datasheet records their results and the run that made them. The largest error of the sweeps is 1.32 C, at ff.
+    f = I_ramp / (C VREF + I_ramp t_dead),   t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP)
+
+where I_VBP is the bias current in normal mode and the forced current in IFORCE mode. The runs that the bench then compares with are ones the fit never sees: the whole oscillator in normal mode at -40, 27 and 85 C, the oscillator with 1 and 5 uA forced at 0 and 65 C, and 27 C at 1.62 and 1.98 V, which also gives the model's supply slope. In Icarus the counter integrates the oscillator's phase through every change of its inputs, and the noise is white frequency noise plus a flicker shared by successive windows, set so that the model's Allan deviation at 16 us and 4.096 ms meets the noise analysis's. The bench prints model.f27_error_pct, slope_error_pct, noise_c_rms, normal_error_pct, forced_error_pct, ramp_error_counts (a 1 C/ms ramp through a full window, noise off) and allan_error_pct. model/thermo_model_corners.svh holds the five parameter sets and is written by benches/model/params.py.
+
+Longer records run on the model through the conversion block, outside CI: `make model-runs` then `make model-conversions` (1000 conversions at 27 C, tt and ss) and `make model-sweep` (one conversion at every degree from -40 to 85 C, tt, ss and ff, with the tester's trim and the committed curvature). The datasheet records their results and the run that made them.
 
 ## Logic
 
-rtl/thermo_digital.sv holds the window counter and the conversion block of the page Conversion and trim words (doc/conversion.md). The counter has a rate watchdog that ends a window with ERR when the oscillator makes no progress for 30 CLK cycles (1.875 us), so an outage of 2 us or more inside a window no longer gives a short count. A shorter outage is not seen and can cost up to about 4 counts at 2 MHz. The logic testbenches (tests/logic/) derive both trim words from two counts as the tester does and compare TEMP with the page's equations in real numbers, within 0.52 LSB over 19,585 conversions, cover outages of 2, 10 and 100 us and restarts just before the gate falls in both window lengths, and check every output for unknown values after reset.
+rtl/thermo_digital.sv holds the window counter and the conversion block of the page Conversion and trim words (doc/conversion.md), which gives the conversion's integer algorithm bit for bit. The counter has a rate watchdog, armed from the window gate's rise until the capture, that follows a toggle flipping at every oscillator edge and ends the conversion with ERR when it sees no edge for 32 CLK cycles (2 us). A shorter stall is not seen and can cost up to about 3 counts at 2 MHz and 9 at 5 MHz (datasheet). The logic testbenches (tests/logic/) derive both trim words from two counts as the tester does, compare TEMP bit for bit with the page's integer algorithm and within 0.52 LSB of its equations over 19,602 conversions, cover outages of 2, 10 and 100 us, pairs of outages from a window gate's rise, 0.576 MHz without ERR, single stalls at the watchdog's bounds at 0.6 and 5 MHz and restarts just before the gate falls in both window lengths, and check every output for unknown values after reset.
 
-flow/run.sh takes thermo_digital through the kit's stock OpenROAD flow (sky130hd, $FLOW_HOME) with CORNERS = slow fast, using the ss -40 C 1.60 V and ff -40 C 1.95 V libraries, because near 1.6 V the cells are slower cold than hot and at 1.95 V fastest cold. Its SDC declares CLK (62.5 ns) and OSC (250 ns) as asynchronous clocks. After routing, flow/timing.tcl loads one corner at a time with the flow's extracted parasitics and a 5% derate on cell and net delays. The flow runs once in CI, inside the flow bench, and in the CI run above it gave 0 route violations, a worst setup slack of 38.87 ns (ss, TRIM_OFFSET into the multiplier) and a worst hold slack of 0.084 ns (ff, a removal check in the OSC domain). The die is 208.6 by 208.6 um with 1,849 standard cells, 17,928 um^2 of cell area at 44% utilisation. `make flow` runs the same script into build/flow/.
+flow/run.sh takes thermo_digital through the kit's stock OpenROAD flow (sky130hd, $FLOW_HOME) with CORNERS = slow fast, using the ss -40 C 1.60 V and ff -40 C 1.95 V libraries, because near 1.6 V the cells are slower cold than hot and at 1.95 V fastest cold. Its SDC declares CLK (62.5 ns) and OSC (200 ns, 5 MHz, with a 3 ns high time), false paths into the first stages of the gate, acknowledge and progress synchronisers, and a 62.5 ns maximum delay on the count's path into the CLK domain, with `-ignore_clock_latency` because the installed OpenSTA has no `-datapath_only`. HOLD_SLACK_MARGIN is 0.2 ns, because the flow repairs hold before the 5% derate. After routing, flow/timing.tcl loads one corner at a time with the flow's extracted parasitics and the derate on cell and net delays, and stops if a capture of the count is unbounded or another crossing is timed. The flow runs once in CI, inside the flow bench, and in the CI run above it gave 0 route violations, a worst setup slack of 37.06 ns (ss, TRIM_OFFSET into the multiplier), a worst hold slack of 0.194 ns (ff, toggle_sync to toggle_last) and 60.92 ns of slack on the count path. The die is 207.5 by 207.5 um with 1,858 standard cells. `make flow` runs the same script into build/flow/.
 
 The review findings and the run that covers each are in the Design review, and the failures met on the way are in Design failures, both under doc/.
 
@@ -83,18 +94,33 @@ The review findings and the run that covers each are in the Design review, and t
 
 ![Layout of the core](doc/core_layout.png)
 
-layout/core.py draws the core flat with klayout.db into build/gds/core.gds. Devices are drawn from the kit's layers, in rows of fingers under horizontal poly bands, with metal 1 stubs to metal 2 tracks in the channels between the rows and metal 1 risers beside and between the rows. From the bottom up the rows are the bias resistor and the start-up leak, the nfet pair, the bias nfets beside the one-shot's nfets, the bias PMOS row beside the comparator and the one-shot's pfets, and the cascodes beside the second leg's current sources. VDD and VSS run as rails at both sides. The three MIM capacitors sit over the bias and mirror, which use no metal above metal 2.
+layout/core.py draws the core flat with klayout.db into build/gds/core.gds, 148.2 by 79.4 um. Devices are drawn from the kit's layers in rows of fingers under horizontal poly bands, with metal 1 stubs to metal 2 tracks in the channels between the rows. The nfet pair runs along the bottom. Above it, in the same p-tap ring, lie the bias resistor with the start-up leak folded over it and the bias nfets, and the VBP and VBPC decaps sit over the resistor and the leak. The bias PMOS row is at the top under the VDD rail, in an n-tap ring with its cascodes below its centre. The bias pfets are to their left, and an empty region of 31.1 by 12 um to their right is kept for a later switch matrix. The oscillator takes the right side, with the VBP2 units in rows under the ramp capacitor, the one-shot above them, the comparator's nfet loads on the one-shot's VSS rail and the input pair at the top in its own well. The oscillator returns its current on its own VSS rail down the right edge, which meets the p-ring only at the VSS port in the corner.
+
+VREF, VBP2, VBP, VBPC and the resistor node neither cross nor run beside a switching net. Every VBP2 unit has one drain contact at the centre of its finger and a VDD cover of metal 1 over its gate, and VREF leaves the input pair on metal 2 over a grounded metal 1 shield. RAMP reaches the reset switch and its dummy on the top track of the one-shot's channel over a VDD shield, and the comparator's RAMP gates take it from the capacitor's top plate on metal 4 over a strip of its VSS bottom plate. The kit's documentation states no well-proximity distance, so the input fingers are held at least 2.0 um from their well's edge. Every port (VDD, VSS, VREF, TEST_IFORCE, VBP, OSC) is labelled on metal in the top cell, and so are ramp and xbias_vr, so that a run on a layout that no longer matches its schematic still finds the nets that the benches probe. `make layout-picture` draws doc/core_layout.png from the GDS.
 
 | Group | As drawn |
 |---|---|
 | nfet pair | one row of 15 units of W 7.5 L 15 and a dummy at each end; the narrow string's units at positions 3, 8 and 13 of 15, each level of the wide strings on the row's centre |
-| bias PMOS pair and mirror output | A B C C B A, each device two fingers of W 9 L 9, a dummy at each end; the cascodes above them in the same order |
+| bias PMOS pair and mirror output | A B C C B A, each device two fingers of W 9 L 9, a dummy at each end; the cascodes (W 8 L 2) below them as four fingers of W 2 L 2 each, A A B B C C C C B B A A between two dummies |
 | bias resistor | four res_high_po strips of W 1.41 L 63 between two dummy strips, joined in series on metal 1 |
-| start-up leak | one res_xhigh_po device folded into four strips, extracted as L 340.23 um |
-| comparator input pair | two fingers each, A B B A, in its own n-well tied to TAIL, its nfet loads beside it |
+| start-up leak | one res_xhigh_po device folded into six strips, extracted as L 339.99 um |
+| comparator input pair | two fingers each of W 4 L 1, A B B A with a dummy at each end, in its own n-well tied to TAIL, every input channel 2.2 um from the well edge, grounded field poly between the gates of different nets |
+| comparator tail and VBP2 units | 12 tail units in two rows of six, the leg's two diode units in a row of their own, the six loads and the timer's three units, a dummy at each end of every row |
 | dummies | own poly, tied to their supply like their diffusion, so LVS drops them |
 
-Every port (VDD, VSS, VREF, TEST_IFORCE, VBP, OSC) is labelled on metal in the top cell, and so are ramp and xbias_vr, so that a run on a layout that no longer matches its schematic still finds the nets that the benches probe. `make layout-picture` draws doc/core_layout.png from the GDS. Magic adds a capacitance of about 0.75 fF per um of capm edge between the MIM plates, 97 fF on the ramp capacitor, which lowers f27 by about 5% against the schematic.
+layout/review.py measures the layout from the GDS and the extraction, as the command bench layout of signoff/core.toml, whose rows hold these figures (CI run above):
+
+| Layout figure | Limit | As drawn |
+|---|---|---|
+| core.area_um2 | at most 12,000 | 11,768 |
+| layout.well_gap_min_um, input finger to well edge | at least 2.0 | 2.2 |
+| layout.well_gap_spread_um, layout.pair_centroid_um | at most 0.01 | 0, 0 |
+| layout.mim_nfet_pair_um2, mim_pmos_um2, mim_comparator_um2, MIM over the matched gates | 0 each | 0, 0, 0 |
+| layout.vref_ff, coupling to all switching nets together | under 0.5 | 0.322 (TAIL 0.292) |
+| layout.vbp2_ff | under 0.5 | 0.404 (TAIL 0.196) |
+| layout.vbp_ff, vbpc_ff, vr_ff | under 0.5 | 0.007, 0.091, 0 |
+
+Magic adds a capacitance of about 0.75 fF per um of capm edge between the MIM plates, 95 fF on the ramp capacitor, which lowers f27 by about 5% against the schematic.
 
 ## Set-up and use
 
@@ -107,14 +133,14 @@ make proof    # whole circuit at tt with the counter in d_cosim: prints COUNT an
 make test     # unit tests, the counter's testbench, then signoff on signoff/core.toml and signoff/thermo.toml
 ```
 
-`make test` is what CI runs (.ci/run). The run above took 1,410 s (23.5 minutes) on 8 cores and ended SIGNOFF PASS for both configurations. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt and the logic's constant from it, `make flow`, `make plots`, the model's `make model-runs`, `make model-params`, `make model-conversions` and `make model-sweep`, and the review runs that are too long or too special for CI: `make review`, `make crossings` and `make mismatch`, whose results are in the Design review.
+`make test` is what CI runs (.ci/run). The run above took 1,786 s (29.8 minutes) on 8 cores and ended SIGNOFF PASS for both configurations. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt and the logic's constant from it, `make flow`, `make plots`, the model's `make model-runs`, `make model-params`, `make model-conversions` and `make model-sweep`, and the review runs that are too long or too special for CI: `make review`, `make crossings` and `make mismatch`, whose results are in the Design review.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | bias, mirror, comparator, oneshot, osc, core, outbuf, ring and thermo subcircuits |
-| layout/ | core.py, which draws the core, and picture.py, which draws a PNG of a GDS |
+| layout/ | core.py, which draws the core, review.py, which measures it, and picture.py, which draws a PNG of a GDS |
 | rtl/ | thermo_digital, the counter with its d_cosim wrapper, the conversion block, and the curvature constant (generated) |
 | model/ | the real-number model and its corners' parameter sets (generated) |
 | flow/ | the stock OpenROAD flow's configuration, SDC and script |

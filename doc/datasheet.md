@@ -1,6 +1,6 @@
 # Temperature sensor macro: datasheet
 
-The macro converts die temperature into a 16-bit count and a trimmed temperature word for the crystal compensation firmware of a sub-GHz radio on SKY130 (sky130A). A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies that current into a 2 pF MIM capacitor, which ramps from ground to VREF (0.6 V), and a comparator and one-shot then discharge it. The oscillator runs at about 1.86 MHz at 27 C on the typical corner and rises by about 0.37 %/C, because C and VREF do not move with temperature. The conversion logic counts the oscillator's cycles during 2^16 cycles of the 16 MHz reference (4.096 ms) and turns the count into a temperature with two trim words and one fixed curvature coefficient.
+The macro converts die temperature into a 16-bit count and a trimmed temperature word for the crystal compensation firmware of a sub-GHz radio on SKY130 (sky130A). A cascoded beta-multiplier cell makes a current that follows the mobility of nfet_01v8. A cascoded PMOS mirror copies that current into a 2 pF MIM capacitor, which ramps from ground to VREF (0.6 V), and a comparator and one-shot then discharge it. The oscillator runs at about 1.87 MHz at 27 C on the typical corner and rises by about 0.37 %/C, because C and VREF do not move with temperature. The conversion logic counts the oscillator's cycles during 2^16 cycles of the 16 MHz reference (4.096 ms) and turns the count into a temperature with two trim words and one fixed curvature coefficient.
 
 ```
  VDD  VREF                                          CLK RST_N START TEST_SHORT TRIM_GAIN TRIM_OFFSET
@@ -38,7 +38,15 @@ The macro converts die temperature into a 16-bit count and a trimmed temperature
 
 After RST_N rises, the logic waits until the oscillator domain has left reset, and then converts back to back while START is high. Each conversion raises a window gate in the CLK domain. The oscillator domain picks the gate up through a two-flop synchroniser, counts while its copy is high and hands the copy back, and the CLK domain sees the copy rise and fall through its own synchroniser before it reads the count. Both ends of the window pass the same synchroniser, so COUNT is the oscillator frequency times 4.096 ms within one count. The conversion block then forms TEMP in 54 CLK cycles, and DONE, COUNT, ERR and TEMP change together. A full conversion takes 4.096 ms plus the handshakes and the conversion, about 4.1 ms at 2 MHz.
 
-ERR is set with COUNT = 0 and TEMP = 0 when the oscillator or its bias fails. Each handshake phase times out after 2^10 CLK cycles or the window, whichever is shorter, which catches a missing VREF, an open IFORCE in test mode, a bias that did not start and an oscillator that stops before or at the end of a window. Inside a window a rate watchdog sees the oscillator domain's progress through its own synchroniser and ends the window with ERR when it sees none for 30 CLK cycles (1.875 us). The slowest the oscillator legally runs is 0.6 MHz (1 uA forced, a period of 1.67 us), so the watchdog never fires in normal or test use, and any stall of 2 us or more inside a window is caught. A shorter stall is not seen and can cost up to about 4 counts at 2 MHz. Because 0 C is a valid reading, firmware must check ERR before it uses TEMP.
+ERR is set with COUNT = 0 and TEMP = 0 when the oscillator or its bias fails. Each handshake phase times out after 2^10 CLK cycles or the window, whichever is shorter, which catches a missing VREF, an open IFORCE in test mode and a bias that did not start. From the rise of the window gate until the count is captured, a rate watchdog follows a toggle that flips at every oscillator edge, through its own synchroniser, and ends the conversion with ERR when it sees no edge for 32 CLK cycles (2 us). The slowest the oscillator legally runs is 0.576 MHz (0.6 MHz with 1 uA forced, less a margin of 4%), a period of 1.74 us, so the watchdog never fires in normal or test use. Any gap of 2.06 us or more between two oscillator edges ends the conversion with ERR, whatever happened before the window. Because 0 C is a valid reading, firmware must check ERR before it uses TEMP.
+
+A stall shorter than the watchdog's limit can pass unseen, and then COUNT is short by the cycles it lost. The table gives the bound for one stall, taken as the time beyond one period between two oscillator edges. Up to the first time no conversion sees it, from the second every conversion does, and in between the stall's phase against CLK decides. The figures allow one more CLK cycle for a synchroniser's first stage that resolves late, and the logic testbench prints them and drives stalls at both bounds at 0.6 and 5 MHz (`bash tests/logic/run.sh`).
+
+| Oscillator, MHz | 0.6 | 1 | 1.34 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|---|---|
+| stall never seen up to, us | 0.208 | 0.875 | 1.129 | 1.375 | 1.542 | 1.625 | 1.675 |
+| stall always seen from, us | 0.396 | 1.062 | 1.316 | 1.562 | 1.729 | 1.812 | 1.863 |
+| counts an unseen stall can cost, beyond the usual one | 0.24 | 1.06 | 1.76 | 3.12 | 5.19 | 7.25 | 9.31 |
 
 ### Test modes
 
@@ -58,37 +66,39 @@ The tester converts once at -40 C and once at 85 C, in normal mode with the full
     T_LIN = -40 + (COUNT - TRIM_OFFSET) x TRIM_GAIN / 2^20
     TEMP = T_LIN + c (T_LIN + 40)(T_LIN - 85), in 1/128 C
 
-where c is one curvature coefficient taken from the typical corner and built into the logic (8.15944e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5727 and N2 = 9272, as the model gives at tt, make TRIM_GAIN = 36974, that is 0.0353 C per count.
+where c is one curvature coefficient taken from the typical corner and built into the logic (8.15944e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5726 and N2 = 9297, as the model gives at tt, make TRIM_GAIN = 36705, that is 0.0350 C per count.
 
 ## Electrical characteristics
 
-Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C) and fs (1.62 V, 85 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of commit 49fc7f9 on 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
+Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C), fs (1.62 V, 85 C) and ss transistors with low R and C (1.62 V, -40 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of commit 285690e on 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Oscillator frequency before trim | 27 C | 1.340 | 1.855 | 2.756 | MHz | extracted |
-| Oscillator frequency, mismatch | 27 C, tt, 20 fixed-seed samples | 1.742 | | 1.900 | MHz | extracted |
-| Chord slope | -40 to 85 C | 0.353 | 0.372 | 0.402 | %/C | extracted |
-| Counts per C | full window, at the corner's temperature | 20.1 | 28.3 | 47.1 | counts/C | model |
-| Residual error after trim | seven temperatures, two-point trim and curvature | | 0.08 | 1.21 | C | extracted |
-| Supply sensitivity | 1.62 to 1.98 V, 27 C | 0.67 | | 0.79 | %/V | extracted |
-| Analog noise, one conversion | tt and ss, estimate from .noise | 0.0103 | 0.0121 | | C rms | schematic blocks |
-| Noise with quantization, one conversion | 200 conversions at the corner's temperature | 0.0160 | 0.0184 | 0.0258 | C rms | model |
-| Bias start-up | from zero, 1 us and 100 us supply ramps | | 9.5 | 11.1 | us | extracted |
-| First oscillator edge | same | | 7.3 | 7.9 | us | extracted |
-| Supply current | normal mode, test pins low | | 19.0 | | uA | extracted, tt only |
-| Frequency with 1 uA forced | TEST_IFORCE high | 0.672 | 0.750 | 0.841 | MHz | extracted |
-| Frequency with 5 uA forced | TEST_IFORCE high | 3.265 | 3.624 | 4.055 | MHz | extracted |
-| Dead time | share of the period, 2.5 uA forced, 27 C | 5.27 | 5.45 | 5.45 | % | extracted |
-| Count error of the whole circuit | short window, against f at OSC_OUT | | 0.33 | 0.50 | counts | extracted, logic in d_cosim |
-| Model frequency against transistors | 27 C | 0.43 | 0.43 | 0.47 | % | model and extracted |
-| Model chord slope against transistors | -40 to 85 C | 0.19 | 0.21 | 0.29 | % | model and extracted |
-| Core area | drawn core, 245.6 by 98.6 um | | 24,221 | | um^2 | layout |
-| Logic setup slack | CLK 62.5 ns, OSC 250 ns, 5% derate, slow and fast corners | 38.87 | | | ns | flow bench |
-| Logic hold slack | same | 0.084 | | | ns | flow bench |
-| Logic area | thermo_digital through the stock flow, 208.6 by 208.6 um die, 44% utilisation | | 17,928 | | um^2 | flow bench |
+| Oscillator frequency before trim | 27 C | 1.350 | 1.868 | 2.898 | MHz | extracted |
+| Oscillator frequency, mismatch | 27 C, tt, 20 fixed-seed samples | 1.780 | | 1.919 | MHz | extracted |
+| Chord slope | -40 to 85 C | 0.354 | 0.374 | 0.405 | %/C | extracted |
+| Counts per C | full window, at the corner's temperature | 20.0 | 28.6 | 48.5 | counts/C | extracted |
+| Residual error after trim | seven temperatures, two-point trim and curvature | | 0.08 | 1.42 | C | extracted |
+| Supply sensitivity | 1.62 to 1.98 V, 27 C | 0.38 | 0.43 | 0.86 | %/V | extracted |
+| Analog noise, one conversion | tt and ss, estimate from .noise | 0.0102 | 0.0120 | | C rms | schematic blocks |
+| Noise with quantization, one conversion | rms of 200 conversions about the noiseless count | 0.0218 | 0.0321 | 0.0378 | C rms | model |
+| Two-sample noise with quantization | successive full-window conversions | 0.0120 | 0.0166 | 0.0224 | C rms | model |
+| Bias start-up | from zero, 1 us and 100 us supply ramps | | 10.3 | 11.3 | us | extracted |
+| First oscillator edge | same | | 7.5 | 8.6 | us | extracted |
+| Supply current | normal mode, test pins low | | 20.1 | | uA | extracted, tt only |
+| Frequency with 1 uA forced | TEST_IFORCE high | 0.676 | 0.754 | 0.845 | MHz | extracted |
+| Frequency with 5 uA forced | TEST_IFORCE high | 3.293 | 3.656 | 4.099 | MHz | extracted |
+| Dead time | share of the period, 2.5 uA forced, 27 C | 4.46 | 4.80 | 5.77 | % | extracted |
+| Count error of the whole circuit | short window, against f at OSC_OUT | | 0.12 | 0.60 | counts | extracted, logic in d_cosim |
+| Model frequency against transistors | normal mode, -40, 27 and 85 C | | 0.015 | 0.016 | % | model and extracted |
+| Model against transistors, forced current | 1 and 5 uA, 0 and 65 C | | 0.009 | 0.090 | % | model and extracted |
+| Core area | drawn core, 148.2 by 79.4 um | | 11,768 | | um^2 | layout |
+| Logic setup slack | CLK 62.5 ns, OSC 200 ns with a 3 ns high time, 5% derate, slow and fast corners | 37.06 | | | ns | flow bench |
+| Logic hold slack | same | 0.194 | | | ns | flow bench |
+| Count path slack | against its 62.5 ns bound, same corners | 60.92 | | | ns | flow bench |
+| Logic size | thermo_digital through the stock flow, 207.5 by 207.5 um die | | 1,858 | | cells | flow bench |
 
-Counts per C is f times 4.096 ms times the local fractional slope, from the model's frequencies 5 C either side of each corner's temperature in the model bench of the same run. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.21 C).
+Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.42 C).
 
 ![Frequency and residual against temperature](tempco.png)
 
@@ -102,22 +112,24 @@ Full-window conversions and 1 C sweeps are too long for transistor benches, so t
 
 | Record | Corner | Mean error | Standard deviation | Largest error |
 |---|---|---|---|---|
-| 1000 full-window conversions at 27 C | tt | -0.082 C | 0.020 C | -0.141 C |
-| 1000 full-window conversions at 27 C | ss | +0.739 C | 0.024 C | +0.789 C |
-| one conversion at every degree, -40 to 85 C | tt | -0.053 C | 0.034 C | -0.148 C at 44 C |
-| one conversion at every degree, -40 to 85 C | ss | +0.485 C | 0.231 C | +0.766 C at 21 C |
-| one conversion at every degree, -40 to 85 C | ff | -0.852 C | 0.389 C | -1.320 C at 29 C |
+| 1000 full-window conversions at 27 C | tt | +0.018 C | 0.030 C | +0.102 C |
+| 1000 full-window conversions at 27 C | ss | +0.794 C | 0.038 C | +0.883 C |
+| one conversion at every degree, -40 to 85 C | tt | +0.009 C | 0.072 C | +0.148 C at 58 C |
+| one conversion at every degree, -40 to 85 C | ss | +0.525 C | 0.239 C | +0.859 C at 35 C |
+| one conversion at every degree, -40 to 85 C | ff | -0.936 C | 0.446 C | -1.461 C at 23 C |
 
-These records were made by benches/model/records.py (seed 1) on the parameter sets of `signoff sim signoff/thermo.toml model --samples 0` of 2026-12-23, which is what `make model-conversions` and `make model-sweep` do after `make model-runs`. Every record is within the specification's 2.0 C. The spread at 27 C is the noise of one conversion with quantization and the 1/128 C LSB of TEMP. The mean error at ss and ff is the residual of those corners, whose curvature differs from the typical corner's constant (the transistor residual is 0.77 C at ss and 1.21 C at ff), together with the noise of the two trim conversions.
+These records were made by benches/model/records.py (seed 1), through `make model-conversions` and `make model-sweep`, on the parameter sets that the model bench wrote in the CI run of commit 285690e, the same sets as in model/thermo_model_corners.svh. Every record is within the specification's 2.0 C. The spread at 27 C is the noise of one conversion with quantization and the 1/128 C LSB of TEMP, and the flicker now shared by successive conversions makes it wander slowly. The mean error at ss and ff is the residual of those corners, whose curvature differs from the typical corner's constant (the transistor residual is 0.86 C at ss and 1.42 C at ff), together with the noise of the two trim conversions.
 
 ![Error after trim, one conversion a degree](sweep.png)
 
 ## Model for chip simulation
 
-model/thermo_model.sv has the macro's pins, with the temperature, VREF and the forced current as real inputs (TEMP_C, VREF_V, IFORCE_A). Its current is a quadratic fit of the ramp current at seven temperatures, and its frequency is f = I / (C VREF + Q_dead), with the dead time's charge Q_dead fitted at -40, 27 and 85 C. Each window gets a fractional frequency error drawn from a seeded Gaussian of the corner's Allan deviation, and the count starts from a random phase. The typical corner is the default, and model/thermo_model_corners.svh holds every corner's set, for example `thermo_model #(`THERMO_MODEL_SS) sensor (...)` with `-I model`. The model runs in Icarus and has no testbench constructs. It does not model the supply, the start-up or the conversion block, and it applies the temperature of each window's start to the whole window.
+model/thermo_model.sv has the macro's pins, with temperature, supply, VREF and the forced current as real inputs (TEMP_C, VDD_V, VREF_V, IFORCE_A, the current that the pin sinks). Its frequency is f = I_ramp / (C VREF + I_ramp t_dead), where the dead time t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP) follows the current at the bias diode node, the bias current in normal mode and IFORCE_A in IFORCE mode. The frequency moves with VDD_V by the corner's own supply slope, and outside 1.62 to 1.98 V the model prints a warning. The counter integrates the oscillator's phase through every change of its inputs inside a window, so a temperature ramp or a VREF step gives the count that the transistors would, and OSC_OUT pulses at the same phase. The noise is white frequency noise, whose variance falls as 1/window, plus a flicker shared by successive windows, so averaging conversions helps only as far as the flicker allows. The draws repeat for a given SEED. The typical set is the default, and model/thermo_model_corners.svh holds every corner's, for example `thermo_model #(`THERMO_MODEL_SS) sensor (...)` with `-I model`. The model runs in Icarus and has no testbench constructs. It does not model the start-up or the conversion block.
+
+In the model bench of the CI run above the model is within 0.016 % of the whole transistor oscillator in normal mode at -40, 27 and 85 C and within 0.090 % with 1 and 5 uA forced at 0 and 65 C, at every corner, and its Allan deviation at 16 us and 4.096 ms is within 2.0 % of the noise analysis's.
 
 ## Layout
 
 ![Layout of the core](core_layout.png)
 
-The core is drawn flat by layout/core.py: the bias resistor and start-up leak at the bottom, then the nfet pair, the bias nfets beside the one-shot, the PMOS row with the common-centroid bias pair and mirror beside the comparator, and the cascodes, with the three MIM capacitors over the bias and mirror. It is 245.6 by 98.6 um. The output buffer, the IFORCE switch and the decoupling capacitors are placed by the chip's integrator.
+The core is drawn flat by layout/core.py in 148.2 by 79.4 um (11,768 um^2). The nfet pair runs along the bottom, with the bias resistor, the start-up leak and the bias nfets above it in one p-tap ring and the VBP and VBPC decaps over the resistor. The bias PMOS row and its cascodes are at the top in an n-tap ring, and the oscillator takes the right side under the 2 pF ramp capacitor, with the comparator's input pair in its own well at the top. No MIM lies over the matched devices, and VREF, VBP2, VBP, VBPC and the resistor node couple under 0.5 fF each to the switching nets. The output buffer, the IFORCE switch and the decoupling capacitors are placed by the chip's integrator.
