@@ -1,7 +1,7 @@
 * Ramp comparator: OUT falls when INP rises above INN
 .subckt comparator INP INN OUT VBP2 VDD VSS
 
-* first-stage tail, 12 units of the VBP2 leg, about 6.7 uA at tt
+* first-stage tail, 12 units of the VBP2 leg, about 5.5 uA at tt
 * L 2 keeps Vdsat near 0.1 V for the 1.40 V stack at ss. 12 units, because the drawn D1 and
 * D2 nodes carry 4 to 6 fF of wiring each, and with 10 the dead time reached 6.0 % of the
 * period at ss with low R and C
