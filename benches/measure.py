@@ -82,19 +82,19 @@ def read_wrdata(path, names):
     return {name: table[:, header.index(name)] for name in names}
 
 
-def read_tempco(path):
-    """Frequency in MHz at each of the seven temperatures, from lines `T f_mhz`."""
-    frequency = {}
+def read_tempco_record(path):
+    """Frequency in MHz and dead share in % at each of the seven temperatures, from lines `T f_mhz dead_pct`."""
+    frequency, dead_share = {}, {}
     with open(path) as handle:
         for number, line in enumerate(handle, start=1):
             text = line.strip()
             if not text or text.startswith("#"):
                 continue
             fields = text.split()
-            if len(fields) != 2:
-                raise MeasureError(f"{path}:{number}: expected `T f_mhz`, found {text!r}")
+            if len(fields) != 3:
+                raise MeasureError(f"{path}:{number}: expected `T f_mhz dead_pct`, found {text!r}")
             try:
-                temp, value = float(fields[0]), float(fields[1])
+                temp, value, dead = (float(field) for field in fields)
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number in {text!r}") from None
             nearest = round(temp) if math.isfinite(temp) else None
@@ -104,12 +104,22 @@ def read_tempco(path):
                 raise MeasureError(f"{path}:{number}: {nearest} C given twice")
             if not (math.isfinite(value) and value > 0):
                 raise MeasureError(f"{path}:{number}: frequency {fields[1]} is not positive")
+            # A share outside 0 to 100 % is a broken measure, not a result: the ramp took longer
+            # than the period, or no time at all.
+            if not (math.isfinite(dead) and 0 <= dead < 100):
+                raise MeasureError(f"{path}:{number}: dead share {fields[2]} % is not between 0 and 100")
             frequency[nearest] = value
+            dead_share[nearest] = dead
 
     missing = [temp for temp in TEMPERATURES if temp not in frequency]
     if missing:
         raise MeasureError(f"{path}: no frequency at {missing} C")
-    return frequency
+    return frequency, dead_share
+
+
+def read_tempco(path):
+    """Frequency in MHz at each of the seven temperatures."""
+    return read_tempco_record(path)[0]
 
 
 def read_curvature(path):
@@ -299,7 +309,7 @@ def worst_error(temps, t_out):
 
 
 def measure_tempco(path, curvature_path):
-    frequency = read_tempco(path)
+    frequency, dead_share = read_tempco_record(path)
     c = read_curvature(curvature_path)
     temps, t_lin = linear_temperature(frequency)
     residual, signed = worst_error(temps, t_lin + c * curvature_term(t_lin))
@@ -312,6 +322,9 @@ def measure_tempco(path, curvature_path):
         "residual_uncorrected_c": uncorrected,
         "residual_uncorrected_signed_c": uncorrected_signed,
         "curvature_per_c": c,
+        "f27_mhz": frequency[27],
+        "dead_share_cold_pct": dead_share[-40],
+        "dead_share_hot_pct": dead_share[85],
     }
 
 
@@ -353,7 +366,7 @@ def main(argv=None):
     startup.add_argument("--vdd", type=float, required=True, help="corner supply in V")
     startup.add_argument("--cross", type=float, default=1.62, help="ramp level where timing starts, V")
 
-    tempco = commands.add_parser("tempco", help="slope and residual from seven temperatures")
+    tempco = commands.add_parser("tempco", help="slope, residual and dead share from seven temperatures")
     tempco.add_argument("file")
     tempco.add_argument("--curvature", required=True, help="committed curvature file")
 

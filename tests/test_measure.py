@@ -348,12 +348,16 @@ def frequencies(c, slope=0.004, f27=2.0, errors=None):
     return f27 * (1 + slope * (t_lin - t_lin[3]))
 
 
-def write_tempco(path, values, order=None):
+# dead share in %, different at every temperature
+DEAD_SHARES = (4.1, 4.4, 4.9, 5.3, 5.8, 6.6, 7.7)
+
+
+def write_tempco(path, values, order=None, dead=DEAD_SHARES):
     order = range(len(TEMPERATURES)) if order is None else order
     with open(path, "w") as handle:
-        handle.write("# T f_mhz\n")
+        handle.write("# T f_mhz dead_pct\n")
         for index in order:
-            handle.write(f"{TEMPERATURES[index]} {values[index]:.12g}\n")
+            handle.write(f"{TEMPERATURES[index]} {values[index]:.12g} {dead[index]:.6g}\n")
 
 
 def write_curvature(path, c):
@@ -413,6 +417,29 @@ class TempcoKnownAnswers(Scratch):
         self.assertEqual(code, 0, stderr)
         self.assertEqual(first, second)
 
+    def test_frequency_and_dead_share_at_the_ends(self):
+        record = self.path("f.txt")
+        for dead, cold, hot in ((DEAD_SHARES, 4.1, 7.7), (DEAD_SHARES[::-1], 7.7, 4.1)):
+            for order in (None, [6, 3, 0, 5, 1, 4, 2]):
+                with self.subTest(cold=cold, order=order):
+                    write_tempco(record, frequencies(0, f27=1.87), order=order, dead=dead)
+                    code, figures, stderr = run_measure("tempco", record, "--curvature", self.zero)
+                    self.assertEqual(code, 0, stderr)
+                    self.assertEqual(figures["dead_share_cold_pct"], cold)
+                    self.assertEqual(figures["dead_share_hot_pct"], hot)
+                    self.assertAlmostEqual(figures["f27_mhz"], 1.87, delta=1e-9)
+
+    def test_dead_share_leaves_the_residual_alone(self):
+        record = self.path("f.txt")
+        write_tempco(record, frequencies(7e-4))
+        _, first, _ = run_measure("tempco", record, "--curvature", self.zero)
+        write_tempco(record, frequencies(7e-4), dead=[0.0] * 7)
+        code, second, stderr = run_measure("tempco", record, "--curvature", self.zero)
+        self.assertEqual(code, 0, stderr)
+        for name in ("slope_pct_per_c", "residual_c", "residual_signed_c", "residual_uncorrected_signed_c"):
+            self.assertEqual(first[name], second[name])
+        self.assertEqual(second["dead_share_cold_pct"], 0.0)
+
     def test_worst_error_in_either_sign(self):
         cases = [
             ([0, 0, 1.0, 0, -2.0, 0, 0], -2.0),
@@ -434,7 +461,7 @@ class TempcoFailures(Scratch):
         super().setUp()
         self.curvature = self.path("c.txt")
         write_curvature(self.curvature, 1e-3)
-        self.lines = [f"{temp} {value:.9g}\n" for temp, value in zip(TEMPERATURES, frequencies(1e-3))]
+        self.lines = [f"{temp} {value:.9g} 5.0\n" for temp, value in zip(TEMPERATURES, frequencies(1e-3))]
 
     def check_record(self, lines, reason):
         record = self.path("f.txt")
@@ -446,12 +473,17 @@ class TempcoFailures(Scratch):
         cases = {
             "missing": (self.lines[:5] + self.lines[6:], "no frequency at [65]"),
             "duplicate": (self.lines + [self.lines[2]], "given twice"),
-            "zero": (self.lines[:3] + ["27 0\n"] + self.lines[4:], "not positive"),
-            "negative": (self.lines[:3] + ["27 -2.0\n"] + self.lines[4:], "not positive"),
-            "unknown": (self.lines + ["30 2.0\n"], "not one of"),
-            "word": (self.lines[:3] + ["27 2.0MHz\n"] + self.lines[4:], "not a number"),
-            "fields": (self.lines[:3] + ["27 2.0 2.1\n"] + self.lines[4:], "expected"),
-            "flat": ([f"{temp} 2.0\n" for temp in TEMPERATURES], "undefined"),
+            "zero": (self.lines[:3] + ["27 0 5.0\n"] + self.lines[4:], "not positive"),
+            "negative": (self.lines[:3] + ["27 -2.0 5.0\n"] + self.lines[4:], "not positive"),
+            "unknown": (self.lines + ["30 2.0 5.0\n"], "not one of"),
+            "word": (self.lines[:3] + ["27 2.0MHz 5.0\n"] + self.lines[4:], "not a number"),
+            "no dead share": (self.lines[:3] + ["27 2.0\n"] + self.lines[4:], "expected"),
+            "fields": (self.lines[:3] + ["27 2.0 5.0 2.1\n"] + self.lines[4:], "expected"),
+            "dead word": (self.lines[:6] + ["85 2.5 5.0%\n"], "not a number"),
+            "dead negative": (self.lines[:6] + ["85 2.5 -0.5\n"], "dead share -0.5"),
+            "dead whole period": (self.lines[:6] + ["85 2.5 100\n"], "dead share 100"),
+            "dead nan": (self.lines[:6] + ["85 2.5 nan\n"], "dead share nan"),
+            "flat": ([f"{temp} 2.0 5.0\n" for temp in TEMPERATURES], "undefined"),
         }
         for name, (lines, reason) in cases.items():
             with self.subTest(name):
@@ -515,7 +547,7 @@ class FitCurvature(Scratch):
         values = frequencies(7.5e-4)
         with open(record, "w") as handle:
             for temp, value in list(zip(TEMPERATURES, values))[:-1]:
-                handle.write(f"{temp} {value}\n")
+                handle.write(f"{temp} {value} 5.0\n")
         self.assertFails(["fit-curvature", record, "--out", curvature], "no frequency at [85]")
         self.assertFalse(os.path.exists(curvature))
 
