@@ -1,29 +1,47 @@
-# Review runs outside CI: crossings of the corners and mismatch
+# Review runs outside CI: the tempco grid, the blocks at crossings of the corners, and mismatch
 # Every run keeps its own folder under build/signoff/review/. A target goes through all of its
 # runs and fails at the end if any of them failed or missed a row.
 
-.PHONY: crossings mismatch
+.PHONY: crossings crossings-table crossings-blocks mismatch
 
 CROSSINGS := benches/review/crossings.toml
 REVIEW_OUT := build/signoff/review
 # ngspice runs side by side within one signoff call
 REVIEW_JOBS ?= 3
 
-# each block's shortest bench at the crossings, and tempco over process and supply
+comma := ,
+empty :=
+space := $(empty) $(empty)
+corner_list = $(subst $(space),$(comma),$(strip $(1)))
+
+# tempco on the extracted core at every process, both ends of the supply and low or high passives
+GRID ?= $(foreach process,tt ss ff sf fs,$(foreach vdd,162 198,$(foreach rc,low high,$(process)_$(vdd)_rc_$(rc))))
+GRID_OUT := $(REVIEW_OUT)/tempco-grid
+GRID_TABLE = $(PYTHON) benches/review/grid.py $(GRID_OUT) $(GRID)
+
+# The table is printed whatever the runs gave, so that a failed crossing shows in it.
+crossings: gds
+	@rm -rf $(GRID_OUT); failed=""; \
+	$(SIGNOFF) sim $(CROSSINGS) tempco --corner $(call corner_list,$(GRID)) --samples 0 -j $(REVIEW_JOBS) \
+	  --out $(GRID_OUT) || failed="signoff sim"; \
+	$(GRID_TABLE) || failed="$$failed table"; \
+	if [ -n "$$failed" ]; then echo "crossings failed or missed a row: $$failed"; exit 1; fi
+
+# the table again, from the folder of the last grid run
+crossings-table:
+	@$(GRID_TABLE)
+
+# each block's shortest bench at four crossings, on the extracted core
 CROSSING_CORNERS := ss_cold_198 ff_hot_162 ss_rc_low ff_rc_high
 CROSSING_BENCHES := startup bias_tempco cmp_headroom deadtime osc proof iforce
-TEMPCO_CORNERS := tt_162 tt_198 ss_162 ss_198 ff_162 ff_198 sf_162 sf_198 fs_162 fs_198 sf_198_rc_high
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(bench)@$(corner))) \
-  $(foreach corner,$(TEMPCO_CORNERS),tempco@$(corner))
 
-crossings: cosim
+crossings-blocks: cosim gds
 	@failed=""; \
-	for run in $(CROSSING_RUNS); do \
-	  bench=$${run%@*}; corner=$${run#*@}; \
-	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $$corner --samples 0 -j $(REVIEW_JOBS) \
-	    --out $(REVIEW_OUT)/$$bench-$$corner || failed="$$failed $$run"; \
+	for bench in $(CROSSING_BENCHES); do \
+	  $(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(call corner_list,$(CROSSING_CORNERS)) --samples 0 \
+	    -j $(REVIEW_JOBS) --out $(REVIEW_OUT)/$$bench-crossings || failed="$$failed $$bench"; \
 	done; \
-	if [ -n "$$failed" ]; then echo "crossings failed or missed a row:$$failed"; exit 1; fi
+	if [ -n "$$failed" ]; then echo "crossings-blocks failed or missed a row:$$failed"; exit 1; fi
 
 # fixed-seed mismatch on the extracted core, through the project's own configuration
 mismatch: cosim gds
