@@ -4,6 +4,9 @@
 
 real osc_period = 500.0;
 real osc_stretch = 0.0;
+real osc_repeat_stall = 0.0;
+int osc_repeat_every = 0;
+int osc_repeat_edges = 0;
 bit osc_on = 1'b0;
 realtime osc_started = 0;
 
@@ -15,6 +18,13 @@ always begin : osc_pulses
   OSC = 1'b0;
   stretch = osc_stretch;
   osc_stretch = 0.0;
+  if (osc_repeat_every > 0) begin
+    osc_repeat_edges++;
+    if (osc_repeat_edges >= osc_repeat_every) begin
+      osc_repeat_edges = 0;
+      stretch += osc_repeat_stall;
+    end
+  end
   #(osc_period - OSC_WIDTH + stretch);
 end
 
@@ -30,9 +40,17 @@ task automatic osc_stall(input real stall);
   wait (osc_stretch == 0.0);
 endtask
 
+// stretches the low time after every given number of edges, until called with 0
+task automatic osc_stall_repeat(input real stall, input int every);
+  osc_repeat_stall = stall;
+  osc_repeat_every = every;
+  osc_repeat_edges = 0;
+endtask
+
 task automatic osc_stop;
   osc_on = 1'b0;
   osc_stretch = 0.0;
+  osc_repeat_every = 0;
   disable osc_pulses;
   OSC = 1'b0;
 endtask

@@ -30,12 +30,26 @@ module tb_thermo_counter;
     return TEST_SHORT ? 256 : 1024;
   endfunction
 
-  // Every DONE is checked here. A result without ERR must carry f x window within one
-  // count, less the counts that a deliberate stall below the watchdog's limit may cost,
-  // and the oscillator must have run for at least a whole window before it.
+  // OSC edges while the window gate is high. The OSC domain counts from the third edge
+  // after the gate's rise to the second after its fall, so COUNT equals them in RTL.
+  int gate_edges = 0;
+  int window_edges = 0;
+
+  always @(posedge OSC)
+    if (dut.gate === 1'b1) gate_edges++;
+
+  always @(posedge dut.gate) gate_edges = 0;
+  always @(negedge dut.gate) window_edges = gate_edges;
+
+  // Every DONE is checked here. A result without ERR must carry the edges that arrived in
+  // its window within one count. It must also carry f x window within one count, less the
+  // counts that a deliberate stall below the watchdog's limit may cost, except while stalls
+  // repeat, and the oscillator must have run for at least a whole window before it.
   real allowed_loss = 0.0;
+  bit stalls_repeat = 1'b0;
   logic [15:0] done_count;
   logic done_err;
+  int done_edges;
   logic [15:0] previous_count = '0;
   logic previous_done = 1'b0;
 
@@ -53,14 +67,20 @@ module tb_thermo_counter;
       done_total++;
       done_count = COUNT;
       done_err = ERR;
+      done_edges = window_edges;
       if (ERR === 1'b1) begin
         check(COUNT === 16'd0, $sformatf("ERR with COUNT %0d", COUNT));
       end else begin
         check(osc_on && $realtime - osc_started >= window_cycles() * CLK_PERIOD,
               $sformatf("DONE without ERR after the oscillator was stopped (COUNT %0d)", COUNT));
-        check(COUNT >= nominal_count() - 1.0 - allowed_loss && COUNT <= nominal_count() + 1.0,
-              $sformatf("COUNT %0d, expected %0.2f +/- 1 (less %0.2f)", COUNT, nominal_count(),
-                        allowed_loss));
+        check(!$isunknown(COUNT) && int'(COUNT) >= window_edges - 1 &&
+              int'(COUNT) <= window_edges + 1,
+              $sformatf("COUNT %0d, but %0d OSC edges arrived in the window", COUNT,
+                        window_edges));
+        if (!stalls_repeat)
+          check(COUNT >= nominal_count() - 1.0 - allowed_loss && COUNT <= nominal_count() + 1.0,
+                $sformatf("COUNT %0d, expected %0.2f +/- 1 (less %0.2f)", COUNT, nominal_count(),
+                          allowed_loss));
       end
     end
 
@@ -383,6 +403,74 @@ module tb_thermo_counter;
                                over, always_seen, 1000.0 / period));
   endtask
 
+  // A gap in the probe handshake only delays the window, unless it outlasts the phase
+  // timeout. The oscillator stops just after the probe gate's rise or fall.
+  task automatic probe_gap(input bit short_window, input real period, input bit at_fall,
+                           input real length, input bit timeout);
+    bit seen;
+    string name = $sformatf("%0.1f us gap after the probe gate's %s at %0.2f MHz, window %0d",
+                            length / 1000.0, at_fall ? "fall" : "rise", 1000.0 / period,
+                            short_window ? 256 : 65536);
+    start_good(short_window, period, name);
+    @(posedge dut.gate);
+    if (at_fall) @(negedge dut.gate);
+    #1;
+    check(dut.phase == (at_fall ? dut.PROBE_FALL : dut.PROBE_RISE), {name, ": not in the probe"});
+    osc_stop;
+    fork
+      begin
+        #(length);
+        osc_start(period);
+      end
+    join_none
+    wait_done(window_cycles() + 4 * timeout_cycles() + int'(length / CLK_PERIOD), seen);
+    wait fork;
+    if (timeout)
+      check(seen && done_err === 1'b1, {name, ": no DONE with ERR"});
+    else
+      check(seen && done_err === 1'b0, {name, ": no good conversion after the gap"});
+    if (timeout) expect_good(4, name);
+  endtask
+
+  // Stalls that repeat. A gap under the watchdog's limit looks like one period of a slower
+  // oscillator, so a train of them reads as one, with ERR low and COUNT short of f x window.
+  // Such results are printed, not judged, and their COUNT must still be the edges that
+  // arrived in the window. Gaps of the limit or more must end every conversion with ERR.
+  task automatic repeated_stalls(input real period, input real stall, input int every,
+                                 input bit over_limit);
+    bit seen;
+    int budget;
+    string edge_name = "edge";
+    string name;
+    if (every > 1) edge_name = $sformatf("%0dth edge", every);
+    name = $sformatf("%0.2f MHz stopped for %0.2f us after every %s (gaps of %0.3f us)",
+                     1000.0 / period, stall / 1000.0, edge_name, (period + stall) / 1000.0);
+    start_good(1'b0, period, name);
+    budget = window_cycles() + 4 * timeout_cycles();
+    osc_stall_repeat(stall, every);
+    stalls_repeat = 1'b1;
+
+    // the window in progress is stalled in part only
+    wait_done(budget, seen);
+    check(seen, {name, ": no DONE"});
+
+    for (int i = 0; i < 2; i++) begin
+      wait_done(budget, seen);
+      check(seen, {name, ": no DONE"});
+      if (seen && over_limit)
+        check(done_err === 1'b1, $sformatf("%s: DONE without ERR, COUNT %0d", name, done_count));
+      if (seen && done_err)
+        $display("repeated stalls, %s: ERR 1, COUNT 0", name);
+      else if (seen)
+        $display("repeated stalls, %s: ERR 0, COUNT %0d, %0d edges in the window, f x window %0.1f, %0.1f %% low",
+                 name, done_count, done_edges, nominal_count(),
+                 100.0 * (1.0 - done_count / nominal_count()));
+    end
+
+    osc_stall_repeat(0.0, 0);
+    stalls_repeat = 1'b0;
+  endtask
+
   // Slowest legal rate: the watchdog must stay quiet, with its longest gap close below
   // the threshold. One cycle is kept free for a first stage that resolves late in silicon.
   int longest_idle = 0;
@@ -515,6 +603,19 @@ module tb_thermo_counter;
     stall_table;
     stall_bounds(1.0e3 / 0.6);
     stall_bounds(200.0);
+
+    probe_gap(1'b1, 500.0, 1'b0, 5.0e3, 1'b0);
+    probe_gap(1'b1, 500.0, 1'b1, 5.0e3, 1'b0);
+    probe_gap(1'b1, 200.0, 1'b1, 3.0e3, 1'b0);
+    probe_gap(1'b1, 500.0, 1'b1, 20.0e3, 1'b1);
+    probe_gap(1'b0, 500.0, 1'b0, 20.0e3, 1'b0);
+    probe_gap(1'b0, 500.0, 1'b1, 60.0e3, 1'b0);
+    probe_gap(1'b0, 500.0, 1'b1, 70.0e3, 1'b1);
+
+    repeated_stalls(1.0e3 / 1.9, 1.3e3, 20, 1'b0);
+    repeated_stalls(1.0e3 / 1.9, 1.3e3, 1, 1'b0);
+    repeated_stalls(1.0e3 / 1.9, 1.6e3, 20, 1'b1);
+    repeated_stalls(200.0, 1.6e3, 1, 1'b0);
 
     $display("conversions checked: %0d", done_total);
     $display("failures = %0d", failures);
