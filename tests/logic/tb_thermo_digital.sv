@@ -229,6 +229,13 @@ module tb_thermo_digital;
   logic window_end_err = 1'b0;
   bit next_gate = 1'b0;
 
+  // Delays of a good DONE in CLK cycles, from the counter's capture and from the gate's fall
+  int gate_fall = 0;
+  int capture_shortest = 1 << 30, capture_longest = 0;
+  int fall_shortest = 1 << 30, fall_longest = 0;
+
+  always @(negedge dut.counter.gate) gate_fall = cycle + 1;
+
   always @(negedge CLK) begin
     cycle++;
     if (RST_N !== 1'b1) next_gate = 1'b0;
@@ -237,10 +244,17 @@ module tb_thermo_digital;
       window_end_err = dut.window_err;
       next_gate = 1'b1;
     end
-    if (DONE === 1'b1 && RST_N === 1'b1)
+    if (DONE === 1'b1 && RST_N === 1'b1) begin
       check(cycle - window_end == (window_end_err ? 1 : DONE_DELAY),
             $sformatf("DONE %0d cycles after the end of the window, expected %0d",
                       cycle - window_end, window_end_err ? 1 : DONE_DELAY));
+      if (ERR === 1'b0) begin
+        if (cycle - window_end < capture_shortest) capture_shortest = cycle - window_end;
+        if (cycle - window_end > capture_longest) capture_longest = cycle - window_end;
+        if (cycle - gate_fall < fall_shortest) fall_shortest = cycle - gate_fall;
+        if (cycle - gate_fall > fall_longest) fall_longest = cycle - gate_fall;
+      end
+    end
   end
 
   always @(posedge dut.counter.gate) begin
@@ -382,6 +396,8 @@ module tb_thermo_digital;
 
     $display("conversions checked: %0d, worst error %0.3f LSB, %0d differ from the page's algorithm",
              temps_checked, worst_error, temps_differing);
+    $display("good DONE after the counter's capture: %0d to %0d CLK cycles, after the window gate's fall: %0d to %0d",
+             capture_shortest, capture_longest, fall_shortest, fall_longest);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
