@@ -87,7 +87,8 @@ module thermo_counter (
   // A gap of 32 cycles (2 us) between progress pulses trips it. The slowest legal oscillator,
   // 0.6 MHz less a 4 % margin (1.736 us), gives gaps of 28 cycles, and 29 when a
   // first stage resolves late. The count of idle cycles runs outside the window too, so an
-  // outage that began before the gate rose counts from its start.
+  // outage that began before the gate rose counts from its start. Shorter gaps are not seen
+  // however often they repeat, because each looks like one period of a slower oscillator.
   localparam logic [5:0] STALL_CYCLES = 6'd32;
   logic [5:0] idle_cycles;
 

@@ -1,10 +1,10 @@
 `timescale 1ns / 1ps
 
 // Conversion logic of the macro: the window counter and the conversion block. When the
-// counter ends a window, the conversion block turns its count into a temperature in 53 CLK
-// cycles, and then DONE, COUNT, ERR and TEMP change together. The counter's START is held
-// off meanwhile, so the next window waits for the conversion. A window that ends with ERR
-// skips the conversion and gives COUNT and TEMP of 0 at once.
+// counter captures a window's count, the conversion block turns it into a temperature, and
+// DONE, COUNT, ERR and TEMP change together 54 CLK cycles after the capture. The counter's
+// START is held off meanwhile, so the next window waits for the conversion. A window that
+// ends with ERR skips the conversion and gives COUNT and TEMP of 0 one cycle later.
 module thermo_digital (
     input  logic        CLK,
     input  logic        RST_N,
