@@ -66,7 +66,7 @@ In real numbers the same count gives T_LIN = 50.37852 C and T_OUT = 50.12320 C, 
 
 ## In the logic
 
-The block has one shift-and-add multiplier, which forms P, then S, then B, each top bit first. When the counter ends a window without ERR, the block reads COUNT and both trim words in that cycle. DONE comes 54 CLK cycles (3.4 us) after the end of the window, and COUNT, ERR and TEMP change with it. The next window waits for the conversion, so back-to-back conversions are 54 CLK cycles further apart than the windows alone. New trim words apply from the next conversion.
+The block has one shift-and-add multiplier, which forms P, then S, then B, each top bit first. When the counter captures a window's count without ERR, the block reads COUNT and both trim words in the next cycle. DONE comes 54 CLK cycles (3.4 us) after the capture, and COUNT, ERR and TEMP change with it. The capture itself comes one to two oscillator periods and about three CLK cycles after the window gate's fall, once the second oscillator edge after the fall has taken the gate's copy down and the acknowledge's synchroniser has passed that on. The next window waits for the conversion, so back-to-back conversions are 54 CLK cycles further apart than the windows alone. New trim words apply from the next conversion.
 
 | Outputs | COUNT | ERR | TEMP |
 |---|---|---|---|
@@ -78,4 +78,4 @@ TEMP reads 0 with ERR for the same reason as COUNT, so a stale temperature never
 
 ## Test
 
-The logic testbench derives the two words from pairs of counts as the tester does, among them the example above and the smallest and largest spans. It converts counts across the 16-bit range, finely stepped from below N1 to above N2, and compares every TEMP with its own copy of the integer algorithm above, which must match exactly, and with the real-number equations, which must hold within one LSB. In its run (`bash tests/logic/run.sh`), all 19,585 conversions of the block alone and 17 through thermo_digital matched the algorithm bit for bit, and the worst was 0.516 LSB from the real value.
+The logic testbench derives the two words from pairs of counts as the tester does, among them the example above and the smallest and largest spans. It converts counts across the 16-bit range, finely stepped from below N1 to above N2, and compares every TEMP with its own copy of the integer algorithm above, which must match exactly, and with the real-number equations, which must hold within one LSB. It also checks that every DONE comes 54 cycles after the counter's capture. In its run (`bash tests/logic/run.sh`), all 19,585 conversions of the block alone and 17 through thermo_digital matched the algorithm bit for bit, the worst was 0.516 LSB from the real value, and DONE came 54 cycles after the capture every time, and 62 to 97 cycles after the window gate's fall with the oscillator at 4 to 0.59 MHz.

@@ -36,9 +36,11 @@ The macro converts die temperature into a 16-bit count and a trimmed temperature
 
 ## Operation
 
-After RST_N rises, the logic waits until the oscillator domain has left reset, and then converts back to back while START is high. Each conversion raises a window gate in the CLK domain. The oscillator domain picks the gate up through a two-flop synchroniser, counts while its copy is high and hands the copy back, and the CLK domain sees the copy rise and fall through its own synchroniser before it reads the count. Both ends of the window pass the same synchroniser, so COUNT is the oscillator frequency times 4.096 ms within one count. The conversion block then forms TEMP in 54 CLK cycles, and DONE, COUNT, ERR and TEMP change together. A full conversion takes 4.096 ms plus the handshakes and the conversion, about 4.1 ms at 2 MHz.
+After RST_N rises, the logic waits until the oscillator domain has left reset, and then converts back to back while START is high. Each conversion raises a window gate in the CLK domain. The oscillator domain picks the gate up through a two-flop synchroniser, counts while its copy is high and hands the copy back, and the CLK domain sees the copy rise and fall through its own synchroniser before it reads the count. Both ends of the window pass the same synchroniser, so COUNT is the oscillator frequency times 4.096 ms within one count. The conversion block then forms TEMP, and DONE, COUNT, ERR and TEMP change together 54 CLK cycles (3.4 us) after the count is captured. A full conversion takes 4.096 ms plus the handshakes and the conversion, about 4.1 ms at 2 MHz.
 
-ERR is set with COUNT = 0 and TEMP = 0 when the oscillator or its bias fails. Each handshake phase times out after 2^10 CLK cycles or the window, whichever is shorter, which catches a missing VREF, an open IFORCE in test mode and a bias that did not start. From the rise of the window gate until the count is captured, a rate watchdog follows a toggle that flips at every oscillator edge, through its own synchroniser, and ends the conversion with ERR when it sees no edge for 32 CLK cycles (2 us). The slowest the oscillator legally runs is 0.576 MHz (0.6 MHz with 1 uA forced, less a margin of 4%), a period of 1.74 us, so the watchdog never fires in normal or test use. Any gap of 2.06 us or more between two oscillator edges ends the conversion with ERR, whatever happened before the window. Because 0 C is a valid reading, firmware must check ERR before it uses TEMP.
+ERR is set with COUNT = 0 and TEMP = 0 when the oscillator or its bias fails. Each handshake phase times out after 2^10 CLK cycles or the window, whichever is shorter, which catches a missing VREF, an open IFORCE in test mode and a bias that did not start. From the rise of the window gate until the count is captured, a rate watchdog follows a toggle that flips at every oscillator edge, through its own synchroniser, and ends the conversion with ERR when it sees no edge for 32 CLK cycles (2 us). The slowest the oscillator legally runs is 0.576 MHz (0.6 MHz with 1 uA forced, less a margin of 4%), a period of 1.74 us, so the watchdog never fires in normal or test use. Because 0 C is a valid reading, firmware must check ERR before it uses TEMP.
+
+The watchdog judges each gap between two oscillator edges on its own. Within the window, from the gate's rise until the oscillator domain hands the gate back after its fall, any gap of 2.06 us or more ends the conversion with ERR, also one that began before the gate rose. The probe handshake that comes before the window is not watched, so a gap there only delays the window. It ends the conversion with ERR only when it outlasts the phase's timeout (16 us with TEST_SHORT, 64 us otherwise), and the logic testbench drives gaps of 3 to 70 us in the probe on both sides of these timeouts. Gaps after the capture, while TEMP is formed or while START is low, have no effect.
 
 A stall shorter than the watchdog's limit can pass unseen, and then COUNT is short by the cycles it lost. The table gives the bound for one stall, taken as the time beyond one period between two oscillator edges. Up to the first time no conversion sees it, from the second every conversion does, and in between the stall's phase against CLK decides. The figures allow one more CLK cycle for a synchroniser's first stage that resolves late, and the logic testbench prints them and drives stalls at both bounds at 0.6 and 5 MHz (`bash tests/logic/run.sh`).
 
@@ -47,6 +49,17 @@ A stall shorter than the watchdog's limit can pass unseen, and then COUNT is sho
 | stall never seen up to, us | 0.208 | 0.875 | 1.129 | 1.375 | 1.542 | 1.625 | 1.675 |
 | stall always seen from, us | 0.396 | 1.062 | 1.316 | 1.562 | 1.729 | 1.812 | 1.863 |
 | counts an unseen stall can cost, beyond the usual one | 0.24 | 1.06 | 1.76 | 3.12 | 5.19 | 7.25 | 9.31 |
+
+Stalls under the limit are not bounded when they repeat. Each gap is shorter than the watchdog's limit, which must stay above the slowest legal period (1.74 us) with room for the synchronisers, so a train of such gaps looks like a slower oscillator. ERR stays low and COUNT carries the edges that arrived in the window, within one, however far that is from f times the window. No fixed limit can tell this case from a slow oscillator, so a system that must catch it has to do so outside the macro, for example by checking that successive readings move no faster than the die can. The logic testbench drives such trains through full windows and prints what they give in its log (build/logic/tb_thermo_counter.log). It is deterministic, so every run of `bash tests/logic/run.sh` on this logic prints the same two windows of each case:
+
+| Oscillator | Pattern | Gap between edges | ERR | COUNT | f times the window | Reading |
+|---|---|---|---|---|---|---|
+| 1.9 MHz | stopped for 1.3 us after every 20th edge | 1.826 us | 0 | 6925, 6928 | 7782.4 | 11.0 % low, about 29 C at 0.374 %/C |
+| 1.9 MHz | stopped for 1.3 us after every edge | 1.826 us | 0 | 2242, 2242 | 7782.4 | 71.2 % low |
+| 5 MHz | stopped for 1.6 us after every edge | 1.800 us | 0 | 2275, 2275 | 20480 | 88.9 % low |
+| 1.9 MHz | stopped for 1.6 us after every 20th edge | 2.126 us | 1 | 0, 0 | 7782.4 | ERR |
+
+In every window without ERR, COUNT equalled the edges that arrived while the window gate was high, which the testbench checks for every conversion.
 
 ### Test modes
 
