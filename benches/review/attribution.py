@@ -22,6 +22,30 @@ def bow_c(low, mid, high):
     return -40.0 + 125.0 * (mid - low) / (high - low) - 27.0
 
 
+def attribute(current, osc):
+    """Bows and dead-time parts from the held-ramp currents and the oscillator's periods, both by
+    temperature."""
+    iramp = [r["iramp_ua"] for r in current]
+    freq = [1e3 / r["period_ns"] for r in osc]
+    figures = {
+        "bow_current_c": bow_c(*iramp),
+        "bow_osc_c": bow_c(*freq),
+    }
+    figures["bow_dead_c"] = figures["bow_osc_c"] - figures["bow_current_c"]
+    for r, i in zip(osc, iramp):
+        tag = "m40" if r["temp_c"] < 0 else f"{r['temp_c']:.0f}"
+        dead = r["period_ns"] - r["ramp_ns"]
+        figures[f"iramp_{tag}_ua"] = i
+        figures[f"freq_{tag}_mhz"] = 1e3 / r["period_ns"]
+        figures[f"dead_{tag}_ns"] = dead
+        figures[f"dead_{tag}_pct"] = 100 * dead / r["period_ns"]
+        figures[f"delay_{tag}_ns"] = r["delay_ns"]
+        figures[f"width_{tag}_ns"] = r["width_ns"]
+        figures[f"rest_{tag}_ns"] = dead - r["delay_ns"] - r["width_ns"]
+        figures[f"charge_{tag}_fc"] = dead * i
+    return figures
+
+
 def main():
     folder = Path(model_run.environment("SIGNOFF_DIR"))
     header = model_run.environment("SIGNOFF_HEADER")
@@ -41,24 +65,7 @@ def main():
     osc = model_run.read_records(run / "osc.txt", names, 3)
     model_run.check_temps(osc, TEMPS, run / "osc.txt")
 
-    iramp = [r["iramp_ua"] for r in current]
-    freq = [1e3 / r["period_ns"] for r in osc]
-    figures = {
-        "bow_current_c": bow_c(*iramp),
-        "bow_osc_c": bow_c(*freq),
-    }
-    figures["bow_dead_c"] = figures["bow_osc_c"] - figures["bow_current_c"]
-    for r, i in zip(osc, iramp):
-        tag = "m40" if r["temp_c"] < 0 else f"{r['temp_c']:.0f}"
-        dead = r["period_ns"] - r["ramp_ns"]
-        figures[f"iramp_{tag}_ua"] = i
-        figures[f"freq_{tag}_mhz"] = 1e3 / r["period_ns"]
-        figures[f"dead_{tag}_ns"] = dead
-        figures[f"dead_{tag}_pct"] = 100 * dead / r["period_ns"]
-        figures[f"delay_{tag}_ns"] = r["delay_ns"]
-        figures[f"width_{tag}_ns"] = r["width_ns"]
-        figures[f"rest_{tag}_ns"] = dead - r["delay_ns"] - r["width_ns"]
-        figures[f"charge_{tag}_fc"] = dead * i
+    figures = attribute(current, osc)
     for name, value in figures.items():
         if not math.isfinite(value):
             raise model_run.BenchError(f"{name} is not finite")
