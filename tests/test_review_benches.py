@@ -48,7 +48,7 @@ class Bow(unittest.TestCase):
 class Attribute(unittest.TestCase):
     def records(self):
         current = [{"temp_c": t, "iramp_ua": i} for t, i in ((-40, 2.0), (27, 2.5), (85, 3.0))]
-        osc = [{"temp_c": t, "period_ns": p, "ramp_ns": p - d, "delay_ns": dl, "width_ns": w}
+        osc = [{"temp_c": t, "period_ns": p, "ramp_ns": p - d, "delay_ns": dl, "width_ns": w, "start_mv": 0.5}
                for t, p, d, dl, w in ((-40, 600.0, 30.0, 20.0, 8.0), (27, 500.0, 26.0, 16.0, 6.0),
                                       (85, 400.0, 20.0, 12.0, 5.0))]
         return current, osc

@@ -43,6 +43,7 @@ def attribute(current, osc):
         figures[f"width_{tag}_ns"] = r["width_ns"]
         figures[f"rest_{tag}_ns"] = dead - r["delay_ns"] - r["width_ns"]
         figures[f"charge_{tag}_fc"] = dead * i
+        figures[f"start_{tag}_mv"] = r["start_mv"]
     return figures
 
 
@@ -61,7 +62,7 @@ def main():
 
     text = model_run.compose(bench / "attribution_osc.sp", header, netlist)
     run = model_run.run_spice(folder, "osc", text)
-    names = ("temp_c", "period_ns", "ramp_ns", "delay_ns", "width_ns")
+    names = ("temp_c", "period_ns", "ramp_ns", "delay_ns", "width_ns", "start_mv")
     osc = model_run.read_records(run / "osc.txt", names, 3)
     model_run.check_temps(osc, TEMPS, run / "osc.txt")
 
