@@ -40,10 +40,8 @@ xpb pb  VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=9 ad=5.22 as=5.22 pd=36.5
 * cascodes at L 2, because VBP follows VDD and vn does not, so one of the two drains moves
 * with the supply; at L 1 that moved the loop's current 0.29 %/V at ss with low R and C
 * (0.15 %/V at L 2)
-* W 48 for a Vdsat near 0.1 V: at W 8 the wide side's cascode left saturation hot with low R,
-* its partner did not, and the ratio error bent the current by -1.5 C at fs, 1.98 V
-xpac VBP VBPC pa VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
-xpbc vn  VBPC pb VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=2 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xpac VBP VBPC pa VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpbc vn  VBPC pb VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascode gate generators
 * VNC: long nfet diode fed from VBP, two Vov above the strings' gate
@@ -51,9 +49,8 @@ xpgn vnc VBP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4.5 l=9 ad=1.31 as=1.31 pd=9.
 xngna vnc vnc ngn1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngnb ngn1 vnc ngn2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngnc ngn2 vnc VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* VBPC: narrow pfet diode sunk from VN, W 2.5 so that VBPC sits about one Vdsat of the
-* mirror devices below VBP, which is all the headroom the hot, low-R corners leave
-xpgp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.5 l=9 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* VBPC: narrow pfet diode sunk from VN
+xpgp VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xngp VBPC vn VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=18 ad=0.44 as=0.44 pd=3.58 ps=3.58
 
 * IFORCE select: only the wide side's cascode is switched off
