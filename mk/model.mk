@@ -5,7 +5,7 @@
 .PHONY: model-runs model-params model-conversions model-sweep
 
 MODEL_OUT := build/signoff/model
-MODEL_CORNERS := tt ss ff fs ss_rc_low
+MODEL_CORNERS := tt ss ff fs_rc_low ss_rc_low
 model_params = $(MODEL_OUT)-$(1)/spec/model/$(1)/model_params.txt
 
 # A corner whose model bench misses a row still writes its parameters; a run that writes
@@ -18,7 +18,7 @@ model-runs: cosim gds
 
 model-params:
 	$(PYTHON) benches/model/params.py $(foreach corner,$(MODEL_CORNERS),$(corner)=$(call model_params,$(corner))) \
-	  --source "model bench at tt, ss, ff, fs and ss_rc_low on the extracted core" --out model/thermo_model_corners.svh
+	  --source "model bench at tt, ss, ff, fs_rc_low and ss_rc_low on the extracted core" --out model/thermo_model_corners.svh
 
 # 1000 full-window conversions at 27 C, tt and ss
 model-conversions:

@@ -2,7 +2,7 @@
 # Every run keeps its own folder under build/signoff/review/. A target goes through all of its
 # runs and fails at the end if any of them failed or missed a row.
 
-.PHONY: crossings crossings-table crossings-blocks mismatch
+.PHONY: crossings crossings-table crossings-supply crossings-blocks mismatch
 
 CROSSINGS := benches/review/crossings.toml
 REVIEW_OUT := build/signoff/review
@@ -26,6 +26,13 @@ crossings: gds
 	  --out $(GRID_OUT) || failed="signoff sim"; \
 	$(GRID_TABLE) || failed="$$failed table"; \
 	if [ -n "$$failed" ]; then echo "crossings failed or missed a row: $$failed"; exit 1; fi
+
+# the supply row at every process with low or high passives; the bench sweeps the supply itself
+SUPPLY_GRID := $(foreach process,tt ss ff sf fs,$(foreach rc,low high,$(process)_198_rc_$(rc)))
+
+crossings-supply: gds
+	$(SIGNOFF) sim $(CROSSINGS) supply --corner $(call corner_list,$(SUPPLY_GRID)) --samples 0 -j $(REVIEW_JOBS) \
+	  --out $(REVIEW_OUT)/supply-grid
 
 # the table again, from the folder of the last grid run
 crossings-table:

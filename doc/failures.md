@@ -107,3 +107,48 @@ On the second drawing the reset width at ss_rc_low rose from 9.34 to 10.1 ns alt
 ## Model 0.12 to 0.18 % off at fs
 
 With the three-term dead time the row model_normal was met at tt, ss, ff and ss_rc_low but missed at fs, with 0.156 % on the first drawn core and 0.121 % on the second (`signoff sim signoff/thermo.toml model --corner fs --samples 0`). Taking the ramp current from the extracted core with RAMP held, instead of from the schematic leaf cells, corrected a current 0.06 to 0.08 % low, but left 0.177 % at 85 C. The cause was the mirror's copy. The fit used one gain for all temperatures, 1.0014 at fs, while the copy runs gave 1.0001 at -40 C and 1.0031 at 85 C. The forced runs at 85 C then read a ramp current 0.17 % low, and the dead-time fit took the difference as 0.7 ns less dead time, which the normal-mode oscillator does not have. The gain and offset of the copy are now quadratics through the three fit temperatures, and the same run gives 0.016 % at fs, and 0.009 to 0.015 % at tt, ss and ff.
+
+## Bias bow at fs with low R: the PMOS mirror's headroom
+
+The sixth round of the design review found the residual at -2.21 C at fs transistors, 1.98 V, with low R and C. The attribution bench on the extracted core of commit a2cdf97 (review attribution, section H15 of the design review) put most of that bow in the ramp current itself: -1.55 C of the whole oscillator's -1.94 C, against +0.14 C of +0.32 C at tt. At that crossing the current is about 4.4 uA at 85 C and the slow PMOS needs its largest overdrive, so the wide side's cascode xpac leaves saturation while the narrow side's xpbc does not, and the mirror's ratio bends with temperature. For both devices of one side to stay saturated, the LVT threshold must exceed the cascode's saturation voltage once the VBPC diode is sized for it, and hot, at low R, it no longer does.
+
+Every attempt below ran the attribution bench and the supply bench on the schematic (`signoff sim benches/review/review.toml attribution --corner tt,fs_198_rc_low --schematic` and `signoff sim signoff/thermo.toml supply --corner ss_rc_low --schematic`, on 2026-12-23). The drawn sizes give a current bow of -1.55 C at fs_198_rc_low and a supply figure of 0.533 %/V at ss_rc_low on the schematic, where the extracted core gave 0.862 %/V.
+
+| Cascodes | VBPC diode | Current bow, fs_198_rc_low | Supply row, ss_rc_low |
+|---|---|---|---|
+| W 8 L 2 (drawn) | W 1 L 9 | -1.55 C | 0.533 %/V |
+| W 8 L 2 | W 1.7 L 9 | -1.41 C | 0.731 %/V |
+| W 8 L 2 | W 2.5 L 9 | -1.37 C | 1.672 %/V |
+| W 8 L 1 | W 1 L 9 | -1.39 C | 0.570 %/V |
+| W 8 L 1 | W 2.5 L 9 | -0.90 C | 1.254 %/V |
+| W 16 L 1 | W 2.5 L 9 | -0.74 C | 1.045 %/V |
+| W 24 L 1 | W 2.5 L 9 | -0.71 C | 0.974 %/V |
+| W 24 L 1.5 | W 2.5 L 9 | -0.72 C | 0.941 %/V |
+| W 48 L 2 | W 2.5 L 9 | -0.66 C | 0.895 %/V |
+
+The last four rows also had the reset switch of the next entry. One more variant kept the drawn cascodes and VBPC diode and made the mirror devices and the VNC generator's pfet standard-threshold pfet_01v8, for about 0.2 V more threshold. The current bow at fs_198_rc_low fell to -0.44 C (+0.43 C at tt, +0.86 C at sf_198_rc_high), but VBP then sits so low that the nfet side runs out of headroom at 1.62 V: the supply row read 17.0 %/V at ss_rc_low and 1.20 %/V at ss. Wide cascodes with a wider VBPC diode mend the bow, and at W 48 L 2 the current bow spans -0.66 to +0.85 C over the four crossings of the attribution instead of -1.55 to +0.84 C. Every such variant moves the margin from the cascodes to the mirror devices themselves, so the loop's current follows the supply more, and the supply row rises from 0.533 to 0.89 to 1.05 %/V on the schematic. The drawn core adds about 0.33 %/V to the schematic's figure at this corner, so none of them would meet the row of 1.0 %/V. Neither do they fit: three cascodes of W 48 need at least 144 um of finger in a row that has about 34 um left beside the chopped mirror's reserved room, by the widths that layout/core.py computes. The drawn sizes stay. The fix needs more headroom than an LVT threshold gives, from a lower overdrive in the mirror devices (larger devices, so a larger row) or a different cascode bias. That is work for the bias's next revision, and the crossing stays over the limit (signoff/pending).
+
+## Ramp left charged after the short resets
+
+At fs with low R and C and 85 C, the schematic's reset lasts only 2.9 ns, and RAMP discharges through the W 4 switch with a time constant of about 0.55 ns. Its lowest level after the reset was +3.2 mV at 85 C and -1.1 mV at -40 C (fs_162_rc_low, with the cascodes of W 48), so the ramp started higher when hot and the dead time's bow reached -1.10 C. A switch of W 12 with a dummy of W 6 left every crossing between -3.4 and -5.2 mV, with at most 0.9 mV of change over temperature, and the dead time's bow fell to -0.36 C. On the extracted core the reset is longer (5.3 ns at the same crossing and 85 C, because of the drawn timer's wiring), and the lowest level moves only from -1.11 to -0.04 mV over temperature, so the drawn switch costs about 0.2 C there. The larger switch grows the one-shot's first two columns from 11.2 to 24.2 um, into the comparator's TAIL riser, so it was not drawn.
+
+## Comparator with a larger first stage
+
+To cut the comparator's offset for the chopped mode and its delay's share, the input pair went from W 8 L 1 to W 32 L 1 and its load from W 2 L 2 to W 4 L 4, on the schematic with the cascodes of W 48. The larger drains loaded D1 and D2. At sf with high R and C and -40 C the delay to the comparator's output rose from 15.6 to 27.7 ns, the dead time's share at 27 C from 2.80 to 4.56 %, and its bow from +0.29 to +0.83 C. At fs, 1.62 V, with low R and C and 85 C the output no longer crossed half the supply before the reset. The first stage stays as drawn.
+
+## Comparator with twice the tail
+
+The comparator's delay times the ramp current rises with temperature, 25.1, 29.1 and 31.6 fC at -40, 27 and 85 C at tt, because the first stage works in its linear region, where the delay goes as the square root of the thermal voltage over the current. A tail of 24 units instead of 12 made that product 16.5, 18.2 and 17.0 fC and the dead time's share 2.41 % instead of 3.29 % at tt. At fs with low R and C and 85 C, RAMP then never reached VREF: XN3 mirrors twice the current against the same six load units, so the second stage switched before the crossing. Keeping the stage's ratios needs 12 load units too, and the two changes add about 8 uA to the supply current of 20.1 uA, against the limit of 28 uA. The tail stays at 12 units.
+
+## Dead time moving with the supply
+
+R6 of the first review round budgets the dead time's change with the supply at 5 %/V, and the deadtime bench on the drawn core gave 7.4 to 9.4 %/V at the five corners of the CI run of 285690e. On the schematic, as drawn, it gives 9.54 %/V at ss_rc_low and 7.43 %/V at tt (`signoff sim signoff/thermo.toml deadtime --corner ss_rc_low,tt --schematic`, 2026-12-23). At ss_rc_low the delay to the comparator's output moves by only 1 % over the supply range, and the rest is the reset width and the gates around it. Three attempts on the schematic, each against those figures:
+
+| Attempt | ss_rc_low | tt | dead_share at ss_rc_low |
+|---|---|---|---|
+| as drawn | 9.54 %/V | 7.43 %/V | 4.09 % |
+| width timer's two sources at W 8 L 4 instead of W 4 L 2, for less channel-length modulation | 10.40 %/V | 8.47 %/V | 4.95 % |
+| every gate of the reset path in the one-shot twice as wide | 8.54 %/V | 6.33 %/V | 4.15 % |
+| the same gates three times as wide | 10.04 %/V | 5.77 %/V | 4.22 % |
+
+The timer's sources are not the cause, and wider gates trade their own delay for the load that they put on the stages before them, as the second drawing had already found with the one-shot's pull-ups. None comes near 5 %/V at ss_rc_low, and the one-shot has no room for wider gates in the drawn core. The row dead_supply of signoff/thermo.toml holds the budget, printed at every corner and pending with these three attempts. A dead time that scales as 1/I with nothing fixed in it (the reset hidden from the period by two ramp capacitors taking turns, in the section Accuracy over the crossings of the architecture) would remove it at its cause.
