@@ -1226,6 +1226,7 @@ RAMP_TOP_INSET = 2.0     # its top plate's metal 4 kept back from the edge under
 TAIL_X = 143.9           # TAIL's riser up the oscillator's right edge
 RAIL_X = 146.1           # the oscillator's VSS rail, down to the star point
 RIGHT = 146.9
+VDD_PIN_X = 40.0         # the VDD pin on the PMOS row's rail, near the mirror's centre
 
 
 def draw_core(d):
@@ -1367,9 +1368,15 @@ def draw_core(d):
         d.hwire("m1", vdd_x, OSC_X + 1.0, ry, "VDD", width=0.29)
     d.via1(vdd_x, y, "VDD")
     osc_ch["O1"].reach("VDD", y, vdd_x)
-    osc_ch["O1"].reach("VDD", y, n_right + c)
-    d.via1(n_right + c, y, "VDD")
-    d.vwire("m1", n_right + c, y, n_low, "VDD", width=0.29)
+
+    # Own VDD feed from the pin on metal 2, right of the n-ring. The oscillator's supply
+    # current then stays off the PMOS row's source rail, which would pass its switching
+    # drop on to the matched sources.
+    feed_x = n_right + c + 1.2
+    osc_ch["O1"].reach("VDD", y, feed_x)
+    d.vwire("m2", feed_x, y, strip + WIRE / 2, "VDD")
+    d.hwire("m2", VDD_PIN_X, feed_x, strip, "VDD")
+    d.via1(VDD_PIN_X, strip, "VDD")
     # second VDD track, for the hold pfet's source, and up to the shield under RAMP on the
     # one-shot channel's second track from the top
     xo = ONESHOT_X - 0.4
@@ -1478,7 +1485,7 @@ def draw_core(d):
         y = ch["C"].track(net)
         ch["C"].reach(net, y, left - c - 0.3)
         d.label("m2label", net, left - c - 0.2, y)
-    d.label("m1label", "VDD", 40.0, strip)
+    d.label("m1label", "VDD", VDD_PIN_X, strip)
     y = ch["C"].track("ramp")
     d.label("m2label", "ramp", xr, y)
     y = ch["A"].track("vr")
