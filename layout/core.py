@@ -35,7 +35,7 @@ STUB = 0.5               # li from a single drain contact out to its metal 1
 WELL_PROXIMITY = 2.0
 
 RESERVE = (30.0, 12.0)   # empty room beside the cascodes for the chopped mirror's switch matrix
-CASCODE_GAP = 1.9        # bias pfets to the cascodes, for the vnc and VDD risers
+CASCODE_GAP = 2.5        # bias pfets to the cascodes, for the vnc, VDD and vn risers
 
 
 def nm(value):
@@ -919,10 +919,10 @@ def left_column():
     bias = BiasRow(2.4, [long_n, short_n])
 
     # Cascodes of W 8 L 2 as four fingers of W 2 each, A A B B C C C C B B A A, so that each
-    # mirror finger has two cascode fingers of its own device beside it. The A fingers take
-    # VBP up past their own gates, because RAMP leaves to the right beneath them.
+    # mirror finger has two cascode fingers of its own device beside it. The A and B fingers
+    # take VBP and VN up past their own gates, because RAMP leaves to the right beneath them.
     cascode = Band("vbpc", 2, mirror_fingers(2, "VDD", [("VBP", "pa"), ("vn", "pb"), ("ramp", "pm")], repeat=2),
-                   gap=0.5, dummies=True, contact=0, single={"ramp"}, through={"VBP"}, **lvt, **down)
+                   gap=0.5, dummies=True, contact=0, single={"ramp"}, through={"VBP", "vn"}, **lvt, **down)
     mirror = Band("VBP", 9, mirror_fingers(9, "VDD", [("pa", "VDD"), ("pb", "VDD"), ("pm", "VDD")]),
                   gap=0.5, dummies=True, contact=3, bridge={"VDD"}, **lvt, **down)
     mirror_x = 1.5
@@ -944,7 +944,7 @@ def left_column():
         "A": Channel(["VSS", ("w1_1", "w3_1", "w4_1", "w2_1"), "q_1", "vr"]),
         "B": Channel(["ngn1", "vbp2", "vn", "VSS", "vr", "nb", "na", "q_2", ("w1_2", "w3_2", "w4_2", "w2_2")]),
         "C": Channel(["ngn2", "st", "VDD", "TEST_IFORCE", "nacg", "vnc", "VBP", "vbpc", "vn", "VSS", "ramp"]),
-        "D": Channel(["VDD", "vnc", "pa", "pb", "pm", "VBP"]),
+        "D": Channel(["VDD", ("vnc", "vn"), "pa", "pb", "pm", "VBP"]),
     }
     spacer = Spacer(2.4)
     items = [Spacer(1.2), channels["A"], pair, channels["B"], bias, channels["C"], spacer, casc,
@@ -1240,6 +1240,7 @@ def draw_core(d):
     edge = rows["casc"].segments[0].bounds[1]
     stack.riser("vnc", centre(edge + 0.6), [ch["C"], ch["D"]])
     stack.riser("VDD", centre(edge + 1.2), [ch["C"], ch["D"]])
+    stack.riser("vn", centre(edge + 1.8), [ch["C"], ch["D"]])
     stack.riser("vn", 69.95, [ch["B"], ch["C"]])
     stack.connect()
     stack.draw_risers()
