@@ -24,7 +24,7 @@ GROUPS = {
 }
 MIM_GROUPS = {"nfet_pair": ["nfet_pair"], "pmos": ["pmos_row", "cascodes"], "comparator": ["comparator_pair"]}
 
-QUIET = {"vref": "VREF", "vbp2": "vbp2", "vbp": "VBP", "vbpc": "vbpc", "vr": "xbias_vr"}
+QUIET = {"vref": "VREF", "vbp2": "vbp2", "vbp": "VBP", "vbpc": "vbpc", "vr": "xbias_vr", "vn": "xbias_vn"}
 SWITCHING = {"ramp", "OSC", "xosc_xcmp_tail", "xosc_xcmp_d1", "xosc_xcmp_d2", "xosc_cmp", "xosc_rst",
              "xosc_rstb", "xosc_xos_a", "xosc_xos_hx", "xosc_xos_hy", "xosc_xos_rstb", "xosc_xos_clr",
              "xosc_xos_td", "xosc_xos_dn", "xosc_xos_dnb", "xosc_xos_run"}

@@ -63,6 +63,10 @@ class Couplings(unittest.TestCase):
         self.assertAlmostEqual(found["vbp"][0] * 1e15, 0.05, places=6)
         self.assertEqual(found["vbpc"][0], 0.0)
         self.assertEqual(found["vr"], (0.0, ("none", 0.0)))
+        total, (partner, worst) = found["vn"]
+        self.assertAlmostEqual(total * 1e15, 0.19, places=6)
+        self.assertEqual(partner, "ramp")
+        self.assertAlmostEqual(worst * 1e15, 0.15, places=6)
 
     def test_worst_in_both_orders(self):
         nets, caps = review.read_netlist(case("couplings.spice"))

@@ -14,4 +14,7 @@ Cw6 vbp2 VDD 2e-14
 Cw7 VBP ramp 5e-17
 Cw8 vbpc VDD 1e-15
 Cw9 xbias_vr xbias_na 3e-15
+Cw10 ramp xbias_vn 1.5e-16
+Cw11 xbias_vn xosc_rst 4e-17
+Cw12 xbias_vn VSS 4e-14
 .ends core
