@@ -55,6 +55,7 @@ class Drawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*pair) for key, pair in LAYERS.items()}
         self.wires = []      # (net, layer, box) of every wire, for the short guard
+        self.hops = []       # (x0, x1, y0, y1): metal 1 risers cross there on metal 2
 
     def box(self, layer, x0, y0, x1, y1, net=None):
         left, right = sorted((nm(x0), nm(x1)))
@@ -109,6 +110,22 @@ class Drawing:
 
     def vwire(self, layer, x, y0, y1, net, width=WIRE):
         self.box(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1), net)
+
+    def vertical(self, x, y0, y1, net):
+        """A metal 1 riser that crosses the ring sides in its way on metal 2, between a via
+        under and a via over each of them."""
+        low, high = sorted((y0, y1))
+        for x0, x1, a, b in sorted(self.hops, key=lambda hop: hop[2]):
+            if not x0 <= x <= x1 or high <= a or low >= b:
+                continue
+            if not (low < a and b < high):
+                raise SystemExit(f"core.py: a {net} riser at x = {x:.2f} ends on a ring side")
+            self.vwire("m1", x, low, a, net)
+            self.via1(x, a, net)
+            self.vwire("m2", x, a, b, net)
+            self.via1(x, b, net)
+            low = b
+        self.vwire("m1", x, low, high, net)
 
     def contact_row(self, x0, x1, y, net):
         """licons, li, mcons and a metal 1 bar along x on one diffusion or tap row."""
@@ -587,7 +604,7 @@ class Stack:
                 self.drawing.mcon(x, terminal.y, terminal.net)
             if terminal.jog and x != terminal.x:
                 self.drawing.hwire("m1", x, terminal.x, terminal.y, terminal.net)
-            self.drawing.vwire("m1", x, terminal.y, y, terminal.net)
+            self.drawing.vertical(x, terminal.y, y, terminal.net)
             self.drawing.via1(x, y, terminal.net)
             channel.reach(terminal.net, y, x)
 
@@ -624,7 +641,7 @@ class Stack:
 
     def draw_risers(self):
         for net, x, channels, ys in self.risers:
-            self.drawing.vwire("m1", x, min(ys), max(ys), net)
+            self.drawing.vertical(x, min(ys), max(ys), net)
             for channel, y in zip(channels, ys):
                 self.drawing.via1(x, y, net)
                 channel.reach(net, y, x)
@@ -1242,10 +1259,8 @@ def draw_core(d):
     stack.riser("VDD", centre(edge + 1.2), [ch["C"], ch["D"]])
     stack.riser("vn", centre(edge + 1.8), [ch["C"], ch["D"]])
     stack.riser("vn", 69.95, [ch["B"], ch["C"]])
-    stack.connect()
-    stack.draw_risers()
 
-    # p-tap ring around the pair and the bias row, n-tap ring around the PMOS rows
+    # ring outlines
     pair_band = pair.segments[0].bands_only()[0]
     pair_right = pair.segments[0].x + pair_band.width() + 0.2
     bias_right = 103.3
@@ -1254,19 +1269,32 @@ def draw_core(d):
     mid = ch["B"].y1
     high = ch["C"].y1
     c = 0.3 + RING / 2
-    ring(d, "p", [(left, low, pair_right, mid), (left, mid, bias_right, high)], "VSS", m1_sides=[
-        (left - c - 0.145, low - c - 0.145, pair_right + c + 0.145, low - c + 0.145),
-        (left - c - 0.145, low - c, left - c + 0.145, high + c),
-        (pair_right + c - 0.145, low - c, pair_right + c + 0.145, mid + c),
-        (bias_right + c - 0.145, mid + c, bias_right + c + 0.145, high),
-    ])
     strip = pmos.segments[0].rail_y[1]
     n_low = casc.y0 - 0.48
     n_high = strip - TAP_HEIGHT / 2 - 0.3
     cascode = rows["cascode"]
     n_right = max(rows["mirror"].xs[-1][1] + 1.0, cascode.xs[-1][1] + 1.5 + RESERVE[0])
+
+    # Risers cross the p-ring's top side and the n-ring's bottom side on metal 2, each via
+    # 0.3 um off the side's metal 1.
+    under = high + c - 0.445
+    d.hops = [(left - c, n_right + c + 0.145, under, n_low - c + 0.445),
+              (n_right + c + 0.145, bias_right + c + 0.145, under, high + c + 0.445)]
+    stack.connect()
+    stack.draw_risers()
+
+    # p-tap ring around the pair and the bias row, n-tap ring around the PMOS rows
+    ring(d, "p", [(left, low, pair_right, mid), (left, mid, bias_right, high)], "VSS", m1_sides=[
+        (left - c - 0.145, low - c - 0.145, pair_right + c + 0.145, low - c + 0.145),
+        (left - c - 0.145, low - c, left - c + 0.145, high + c),
+        (pair_right + c - 0.145, low - c, pair_right + c + 0.145, mid + c),
+        (bias_right + c - 0.145, mid + c, bias_right + c + 0.145, high + c),
+        (bias_right + c, mid + c - 0.145, pair_right + c, mid + c + 0.145),
+        (left - c - 0.145, high + c - 0.145, bias_right + c + 0.145, high + c + 0.145),
+    ])
     ring(d, "n", [(left, n_low, n_right, n_high)], "VDD", m1_sides=[
-        (left - c - 0.145, n_low, left - c + 0.145, n_high + c),
+        (left - c - 0.145, n_low - c - 0.145, n_right + c + 0.145, n_low - c + 0.145),
+        (left - c - 0.145, n_low - c, left - c + 0.145, n_high + c),
         (n_right + c - 0.145, n_low - c, n_right + c + 0.145, n_high + c),
         (left - c - 0.145, n_high + c - 0.145, n_right + c + 0.145, n_high + c + 0.145),
     ], bare=[pmos.segments[0].bounds[0:1] + (strip - 0.3,) + pmos.segments[0].bounds[1:] + (strip + 0.3,)])
@@ -1327,7 +1355,8 @@ def draw_core(d):
     y = ch["B"].track("vbp2")
     ch["B"].reach("vbp2", y, x)
     d.via1(x, y, "vbp2")
-    y1 = osc.items[0].y0 - 0.2
+    # on metal 2 over the p-ring's step
+    y1 = mid + c - 0.46
     d.vwire("m1", x, y, y1, "vbp2")
     d.via1(x, y1, "vbp2")
     gates = sorted(t.y for t in osc.external)
@@ -1396,7 +1425,7 @@ def draw_core(d):
     y_c, y_o = ch["C"].track("ramp"), osc_ch["O2"].track("ramp")
     ch["C"].reach("ramp", y_c, xr)
     osc_ch["O2"].reach("ramp", y_o, xr)
-    d.vwire("m1", xr, y_c, y_o, "ramp")
+    d.vertical(xr, y_c, y_o, "ramp")
     for y in (y_c, y_o):
         d.via1(xr, y, "ramp")
     ramp_left = (106.3, y_c)
