@@ -1132,8 +1132,9 @@ class PairBlock:
                                  nm(ring_high - 0.145 - 0.28)))
             shield.insert(db.Box(nm(self.centre + s * 0.425), nm(c0 - 0.6), nm(self.centre + s * 1.0), nm(c0)))
         shield.insert(db.Box(nm(self.centre - 1.0), nm(c0 - 0.6), nm(self.centre + 1.0), nm(c0 - 0.2)))
+        # each hole reaches the shield's lower edge, which leaves no sliver under it
         for px, py in self.ramp_pads:
-            shield -= db.Region(db.Box(nm(px - 0.425), nm(py - 0.44), nm(px + 0.425), nm(py + 0.44)))
+            shield -= db.Region(db.Box(nm(px - 0.425), nm(c0), nm(px + 0.425), nm(py + 0.44)))
         self.shield_sides = shield
         self.c0 = c0
         self.y0, self.y1 = y, y + self.height()
@@ -1451,10 +1452,11 @@ def draw_core(d):
         y_tie = y_land - 1.0
         d.via2(px, y_tie, "VSS")
         d.via1(px, y_tie, "VSS")
-        # under the RAMP metal 2, clear of the A finger's drain contact
+        # Under the RAMP metal 2, clear of the A finger's drain contact. It stops short of the
+        # VREF shield, which is tied to the bias side's VSS and not to the oscillator's.
         out = -1 if px < pair_block.centre else 1
         x0, x1 = sorted((px + out * 4.0, px - out * (pair_block.PAD + 1.5)))
-        d.box("m1", x0, y_tie - 0.16, x1, pair_block.c0, "VSS")
+        d.box("m1", x0, y_tie - 0.16, x1, pair_block.c0 - 0.28, "VSS")
 
     # TAIL up the right edge
     ys = []
@@ -1494,7 +1496,12 @@ def draw_core(d):
     for lx0, ly0, lx1 in pair_block.shield_legs:
         d.box("m1", lx0, ly0, lx1, bar, "VSS")
     d.region("m1", pair_block.shield_sides, "VSS")
-    d.box("m1", sx0, bar - 0.3, RAIL_X, bar + 0.3, "VSS")
+
+    # The shield's VSS comes up from the p-ring's top side beside the VDD feed, so that the
+    # oscillator's return current does not move it.
+    quiet_x = feed_x + 1.2
+    d.vwire("m1", quiet_x, high + c, bar, "VSS")
+    d.box("m1", quiet_x - 0.13, bar - 0.3, sx1, bar + 0.3, "VSS")
     d.vwire("m2", vx, vy, top, "VREF")
     d.label("m2label", "VREF", vx, top - 0.1)
 
