@@ -615,3 +615,260 @@ A reading of the plan's repairs and of its chopped mirror mode corrected three o
      - Flow bench in the run (H3): hold 0.194 ns, count path 60.92 ns.
 
 R6 stays open. With the second drawing the deadtime bench in the run gives the dead time moving 7.4, 8.9, 5.6, 5.9 and 9.4 %/V from 1.62 to 1.98 V at tt, ss, ff, fs and ss_rc_low, against the budget of 5 %/V. Most of it is gate delays of the reset path and one-shot at the slow corners, and the ramp's start after reset. The supply row is met at every corner.
+
+Sixth round
+-----------
+
+The sixth round ran the macro of commit a2cdf97 at crossings of process, supply and passives that the five CI corners do not hold, and found the residual at -2.21 C at fs transistors, 1.98 V, with low R and C. Its findings are below. The runs of this round were made on 2026-12-23 on the circuit and drawing of commit a2cdf97, with the benches of commit 231b55c (tempco and osc at reltol 1e-4), unless a row says otherwise. ``grid`` is ``make crossings``, ``supply grid`` is ``make crossings-supply``, and ``review attribution C`` is ``signoff sim benches/review/review.toml attribution --corner C --samples 0``.
+
+Attribution (H15)
+~~~~~~~~~~~~~~~~~
+
+The attribution bench holds RAMP at half of VREF and takes the ramp current of bias and mirror at -40, 27 and 85 C on the extracted core, then runs the whole oscillator at the same temperatures and splits each period into the ramp, the delay from RAMP crossing VREF to the reset's rise, the reset width and the rest. Each bow is the error at 27 C of the straight line through -40 and 85 C, in C. The dead time's bow is the oscillator's less the current's (review attribution at each crossing).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Bow of the ramp current
+     - Bow of the oscillator
+     - Bow from the dead time
+     - Dead time, % of the period, -40 / 27 / 85 C
+     - Delay to reset, ns
+     - Reset width, ns
+     - Rest, ns
+     - RAMP after reset, mV
+   * - tt
+     - +0.14
+     - +0.32
+     - +0.18
+     - 4.62 / 4.80 / 4.75
+     - 20.4 / 17.0 / 14.7
+     - 11.2 / 8.15 / 6.60
+     - +1.41 / +0.58 / -0.41
+     - -1.42 / -1.11 / -0.79
+   * - fs, 1.98 V, low R and C
+     - -1.55
+     - -1.94
+     - -0.40
+     - 5.16 / 5.11 / 4.85
+     - 16.0 / 12.5 / 9.74
+     - 8.89 / 6.35 / 5.12
+     - +0.02 / -0.92 / -1.21
+     - -1.59 / -1.14 / -0.59
+   * - fs, 1.62 V, low R and C
+     - -0.46
+     - -0.97
+     - -0.51
+     - 5.35 / 5.21 / 4.83
+     - 16.4 / 12.7 / 9.68
+     - 9.38 / 6.64 / 5.33
+     - +0.06 / -0.96 / -1.30
+     - -1.11 / -0.58 / -0.04
+   * - sf, 1.98 V, high R and C
+     - +0.84
+     - +1.20
+     - +0.36
+     - 3.73 / 4.10 / 4.30
+     - 24.1 / 20.5 / 18.3
+     - 12.6 / 9.40 / 7.72
+     - +0.18 / +0.99 / +1.01
+     - -1.57 / -1.36 / -1.14
+
+Most of the moving bow is the bias's. At the worst crossing the ramp current alone bends by -1.55 C of the oscillator's -1.94 C, and against tt the current moves by -1.69 C and +0.70 C at the two ends, the dead time by -0.69 C and +0.19 C. The reset width times the current stays within 4 % over temperature at every crossing, so the timer follows 1/I. The delay times the current rises from -40 to 85 C by 19 % at tt and 20 % at sf, and by 1 to 5 % at fs, because the comparator's first stage works in its linear region. The rest swings by up to 1.8 ns, partly the charge that the reset leaves on RAMP. The current's own bow comes from the PMOS mirror's headroom: at fs with low R and C the ramp current reaches 4.4 uA at 85 C, and the wide side's cascode leaves saturation while its partner does not (Design failures, Bias bow at fs with low R).
+
+The attempts on the circuit are in Design failures, each with its figures: nine sizings of the cascodes and their gate bias and a standard-threshold mirror for the bias, a larger first stage and a doubled tail for the comparator, a larger reset switch for the ramp's start, and three for R6. Every mend of the bias's bow that was found moves the supply row over its limit or does not fit the core, and the comparator's and the switch's either broke another crossing or did not fit. None was built, so the circuit and the drawing are those of commit a2cdf97, and H15 stays open (signoff/pending).
+
+The grid (H15)
+~~~~~~~~~~~~~~
+
+``make crossings`` runs the tempco bench on the extracted core at 20 crossings, five processes at 1.62 and 1.98 V with low or high R and C, each at the seven temperatures of the bench, with the committed curvature c = 8.15944e-5. The table is the one that benches/review/grid.py prints (grid, commit 231b55c).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Residual, C
+     - Bow before curvature, C
+     - Dead share at -40 C, %
+     - Dead share at 85 C, %
+     - f27, MHz
+   * - tt, 1.62 V, low
+     - -0.43
+     - +0.20
+     - 5.46
+     - 5.55
+     - 2.8322
+   * - tt, 1.62 V, high
+     - +0.56
+     - +0.88
+     - 4.14
+     - 4.21
+     - 1.3222
+   * - tt, 1.98 V, low
+     - -0.85
+     - -0.54
+     - 5.27
+     - 5.47
+     - 2.8382
+   * - tt, 1.98 V, high
+     - +0.54
+     - +0.86
+     - 3.99
+     - 4.15
+     - 1.3240
+   * - ss, 1.62 V, low
+     - +0.25
+     - +0.47
+     - 5.93
+     - 6.30
+     - 2.8956
+   * - ss, 1.62 V, high
+     - +0.74
+     - +1.06
+     - 4.52
+     - 4.73
+     - 1.3488
+   * - ss, 1.98 V, low
+     - -0.65
+     - -0.38
+     - 5.68
+     - 6.12
+     - 2.9046
+   * - ss, 1.98 V, high
+     - +0.73
+     - +1.04
+     - 4.32
+     - 4.64
+     - 1.3512
+   * - ff, 1.62 V, low
+     - -0.88
+     - -0.57
+     - 4.97
+     - 4.80
+     - 2.7709
+   * - ff, 1.62 V, high
+     - -0.08
+     - +0.32
+     - 3.77
+     - 3.66
+     - 1.2964
+   * - ff, 1.98 V, low
+     - -1.41
+     - -1.09
+     - 4.83
+     - 4.78
+     - 2.7753
+   * - ff, 1.98 V, high
+     - -0.08
+     - +0.33
+     - 3.65
+     - 3.63
+     - 1.2978
+   * - sf, 1.62 V, low
+     - -0.21
+     - +0.40
+     - 5.20
+     - 5.89
+     - 2.8365
+   * - sf, 1.62 V, high
+     - +0.91
+     - +1.22
+     - 3.91
+     - 4.37
+     - 1.3245
+   * - sf, 1.98 V, low
+     - -0.39
+     - -0.13
+     - 4.97
+     - 5.77
+     - 2.8429
+   * - sf, 1.98 V, high
+     - +0.87
+     - +1.19
+     - 3.73
+     - 4.29
+     - 1.3266
+   * - fs, 1.62 V, low
+     - -1.29
+     - -0.99
+     - 5.34
+     - 4.83
+     - 2.8364
+   * - fs, 1.62 V, high
+     - -0.49
+     - -0.17
+     - 4.13
+     - 3.96
+     - 1.3219
+   * - fs, 1.98 V, low
+     - -2.26
+     - -1.94
+     - 5.17
+     - 4.85
+     - 2.8438
+   * - fs, 1.98 V, high
+     - -0.42
+     - -0.11
+     - 3.99
+     - 4.00
+     - 1.3234
+
+19 of the 20 crossings are within 2.0 C. fs at 1.98 V with low R and C gives -2.26 C and stays over the limit. The supply row ran over the ten crossings of process and passives (supply grid, commit 231b55c; the bench sweeps the supply itself). It is largest with low R and C at ss (0.862 %/V), then fs (0.720), sf (0.624), tt (0.595) and ff (0.435), and with high R and C it lies between 0.290 and 0.510 %/V. CI therefore keeps ss_rc_low for the supply row, and fs_rc_low (fs, 1.98 V, low R and C, 85 C) replaces fs for the residual. The row residual_fs is aimed at fs_rc_low at both ends of the supply, where the grid gives -1.29 C at 1.62 V and -2.26 C at 1.98 V. The residual and residual_fs rows are pending at that corner.
+
+The stretch residual of 1.0 C is missed at ff (1.42 C in the CI run of 285690e) and at fs_rc_low, and met at tt, ss and ss_rc_low. Each circuit attempt above was also an attempt at the stretch at every named corner, judged by the bow that it left at the worst crossings, and none of them was built. The stretch needs the bow to stop moving with the crossing, which the bias's headroom prevents today.
+
+Comparator share (Q3)
+~~~~~~~~~~~~~~~~~~~~~
+
+benches/review/comparator_share.py takes f27 of one mismatch sample as built, then swaps the comparator's two input devices and the two sides of its mirror load in a copy of the extracted netlist, so that each device of the first stage sits in its partner's place with its own mismatch draw, and the stage's offset changes sign. Over the 20 fixed-seed samples at tt (``signoff sim benches/review/review.toml comparator_share --corner tt --samples 20``, commit b356aaf, on the extracted core of commit a2cdf97), f27 as built has a mean of 1.8677 MHz and a sigma of 2.325 % (1.777 to 1.954 MHz), and swapped a sigma of 2.228 %. Half the difference of the two, the comparator's part, has a sigma of 0.957 %, 17 % of the variance, and the rest 2.072 %.
+
+For the chopped mode to halve the spread, everything that the rotation does not cancel must stay under 1.16 %. The comparator leaves 0.957 %, so the nfet pair, the resistor and the capacitor together may leave up to 0.66 %. A Pelgrom estimate for the nfet pair (a threshold mismatch of 0.3 mV between the narrow string and the four wide ones, against about 145 mV across the resistor) gives about 0.2 %, and the resistor and the capacitor carry no mismatch between two devices. The rotation alone should then leave about 1.0 %, and the comparator's swap is not built now. This margin is inside the sampling error of 20 samples (about 16 % on a sigma), so the chopped mode's own attribution, with the three phases of each sample, decides it again, and its switches would load D1 and D2, where dead_share has 0.23 % of margin at ss_rc_low. The larger first stage that would have cut the comparator's share without a swap is in Design failures (Comparator with a larger first stage).
+
+Findings
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, and result
+   * - H15
+     - serious
+     - The residual reaches -2.21 C at fs transistors, 1.98 V, low R and C, on the extracted core, and before the curvature term the bow moves from -1.89 to +1.24 C over the crossings against +0.31 C at tt.
+     - Attribution first, then the circuit. The bow is mostly the bias's (attribution above). The mends of the bias that were found cost the supply row or do not fit the core, so none is built. CI's own corners are now the grid's worst: fs_rc_low for the residual and ss_rc_low for the supply row.
+     - Open (signoff/pending). Attribution, grid and supply grid above. Grid: 19 of 20 crossings within 2.0 C, -2.26 C at fs, 1.98 V, low R and C.
+   * - H16
+     - minor
+     - The model's VDD_V has no floor and no check.
+     - See the model's rows below.
+     - MODEL_H16
+   * - H17
+     - minor
+     - The model's supply slope is taken at 27 C only.
+     - See the model's rows below.
+     - MODEL_H17
+   * - H18
+     - minor
+     - The dead-time law's three terms are solved exactly from three forced currents, and t0 comes out negative.
+     - See the model's rows below.
+     - MODEL_H18
+   * - H19
+     - minor
+     - tempco and osc ran at the default reltol, where one frequency carries 0.03 to 0.05 % of solver error.
+     - reltol 1e-4 in both. The tempco bench prints period_drift_pct, the largest difference of early and late periods over its seven temperatures, and the dead share at each temperature.
+     - Grid: period_drift_pct within 0.005 % at 15 of 20 crossings, at most 0.0085 % (sf, 1.98 V, high R and C), about 0.02 C. The tempco bench at tt took 501 s instead of 368 s, and osc 34 s instead of 25 s (``sim tempco tt`` and ``sim osc tt``, one thread each).
+   * - H20
+     - minor
+     - Short stalls that repeat are not bounded by the watchdog, the datasheet's gap rule was too broad, and the counter's comment gave 53 cycles where the page gives 54.
+     - The datasheet says what the watchdog sees (single gaps of at least 2.06 us end with ERR) and what it cannot (short gaps that repeat read as a slower oscillator, and a gap in the probe only delays the window). DONE follows the capture by 54 CLK cycles in the RTL comment and on the page.
+     - Logic testbench: at 1.9 MHz, stopped for 1.3 us after every 20th edge, COUNT 6925 and 6928 against 7782.4 with ERR low, and after every edge 2242; at 5 MHz, 1.6 us after every edge, 2275 against 20480; 1.6 us after every 20th edge ends with ERR. Each case prints what it gives, and every DONE is checked against the edges in its window (sim logic: 0 failures).
+   * - H21
+     - minor
+     - Layout: vn couples 0.517 fF to RAMP, two ring sides have no metal, the VREF shield sits on the oscillator's VSS, the oscillator's VDD runs along the PMOS row's source rail, the comparator's input fingers sit at unequal side distances, and the resistor comment is wrong.
+     - H21_FIX
+     - H21_RUN

@@ -380,7 +380,7 @@ module tb_thermo_digital;
           "outputs not cleared by RST_N");
     reset_applied = 1'b1;
 
-    check(page_temp(9000, 6050, 32125) == 6416, "the page's worked example does not give 6416");
+    check(page_temp(9000, 6050, 32125) == 6418, "the page's worked example does not give 6418");
     conversion_sweeps;
     $display("conversion block: %0d conversions, worst error %0.3f LSB, %0d differ from the page's algorithm",
              temps_checked, worst_error, temps_differing);

@@ -94,9 +94,9 @@ The review findings and the run that covers each are in the Design review, and t
 
 ![Layout of the core](doc/core_layout.png)
 
-layout/core.py draws the core flat with klayout.db into build/gds/core.gds, 148.2 by 79.4 um. Devices are drawn from the kit's layers in rows of fingers under horizontal poly bands, with metal 1 stubs to metal 2 tracks in the channels between the rows. The nfet pair runs along the bottom. Above it, in the same p-tap ring, lie the bias resistor with the start-up leak folded over it and the bias nfets, and the VBP and VBPC decaps sit over the resistor and the leak. The bias PMOS row is at the top under the VDD rail, in an n-tap ring with its cascodes below its centre. The bias pfets are to their left, and an empty region of 31.1 by 12 um to their right is kept for a later switch matrix. The oscillator takes the right side, with the VBP2 units in rows under the ramp capacitor, the one-shot above them, the comparator's nfet loads on the one-shot's VSS rail and the input pair at the top in its own well. The oscillator returns its current on its own VSS rail down the right edge, which meets the p-ring only at the VSS port in the corner.
+layout/core.py draws the core flat with klayout.db into build/gds/core.gds, 148.2 by 79.4 um. Devices are drawn from the kit's layers in rows of fingers under horizontal poly bands, with metal 1 stubs to metal 2 tracks in the channels between the rows. The nfet pair runs along the bottom. Above it, in the same p-tap ring, lie the bias resistor with the start-up leak folded over it and the bias nfets, and the VBP and VBPC decaps sit over the resistor and the leak. The bias PMOS row is at the top under the VDD rail, in an n-tap ring with its cascodes below its centre. The bias pfets are to their left, and an empty region of 31.1 by 12 um to their right is kept for a later switch matrix. The oscillator takes the right side, with the VBP2 units in rows under the ramp capacitor, the one-shot above them, the comparator's nfet loads on the one-shot's VSS rail and the input pair at the top in its own well. The oscillator returns its current on its own VSS rail down the right edge, which meets the p-ring only at the VSS port in the corner, and takes its VDD from the pin on a metal 2 feed of its own, apart from the PMOS row's source rail. Every side of both tap rings carries metal 1 over its contacts, and wires that cross a ring side do so on metal 2.
 
-VREF, VBP2, VBP, VBPC and the resistor node neither cross nor run beside a switching net. Every VBP2 unit has one drain contact at the centre of its finger and a VDD cover of metal 1 over its gate, and VREF leaves the input pair on metal 2 over a grounded metal 1 shield. RAMP reaches the reset switch and its dummy on the top track of the one-shot's channel over a VDD shield, and the comparator's RAMP gates take it from the capacitor's top plate on metal 4 over a strip of its VSS bottom plate. The kit's documentation states no well-proximity distance, so the input fingers are held at least 2.0 um from their well's edge. Every port (VDD, VSS, VREF, TEST_IFORCE, VBP, OSC) is labelled on metal in the top cell, and so are ramp and xbias_vr, so that a run on a layout that no longer matches its schematic still finds the nets that the benches probe. `make layout-picture` draws doc/core_layout.png from the GDS.
+VREF, VBP2, VBP, VBPC, vn and the resistor node neither cross nor run beside a switching net. The narrow cascode's vn drains go up to the channel above the cascodes and reach the bias nfets by a riser beside the bias pfets, clear of RAMP. Every VBP2 unit has one drain contact at the centre of its finger and a VDD cover of metal 1 over its gate, and VREF leaves the input pair on metal 2 over a metal 1 shield tied to the p-ring's VSS, apart from the oscillator's switching VSS rail. RAMP reaches the reset switch and its dummy on the top track of the one-shot's channel over a VDD shield, and the comparator's RAMP gates take it from the capacitor's top plate on metal 4 over a strip of its VSS bottom plate. The kit's documentation states no well-proximity distance, so the input fingers are held at least 2.0 um from their well's edge. Every port (VDD, VSS, VREF, TEST_IFORCE, VBP, OSC) is labelled on metal in the top cell, and so are ramp and xbias_vr, so that a run on a layout that no longer matches its schematic still finds the nets that the benches probe. `make layout-picture` draws doc/core_layout.png from the GDS.
 
 | Group | As drawn |
 |---|---|
@@ -118,7 +118,7 @@ layout/review.py measures the layout from the GDS and the extraction, as the com
 | layout.mim_nfet_pair_um2, mim_pmos_um2, mim_comparator_um2, MIM over the matched gates | 0 each | 0, 0, 0 |
 | layout.vref_ff, coupling to all switching nets together | under 0.5 | 0.322 (TAIL 0.292) |
 | layout.vbp2_ff | under 0.5 | 0.404 (TAIL 0.196) |
-| layout.vbp_ff, vbpc_ff, vr_ff | under 0.5 | 0.007, 0.091, 0 |
+| layout.vbp_ff, vbpc_ff, vr_ff, vn_ff | under 0.5 | 0.003, 0.098, 0, 0.054 |
 
 Magic adds a capacitance of about 0.75 fF per um of capm edge between the MIM plates, 95 fF on the ramp capacitor, which lowers f27 by about 5% against the schematic.
 

@@ -25,7 +25,7 @@ where c is the committed curvature coefficient of the typical corner, in 1/C. Th
 
 ## Integer algorithm
 
-The logic holds c as K = round(c x 2^24), a signed 16-bit constant, with halves rounded up. `make curvature-rtl` writes it from the committed coefficient, and today c = 8.15944e-5 per C gives K = 1369.
+The logic holds c as K = round(c x 2^24), a signed 16-bit constant, with halves rounded up. `make curvature-rtl` writes it from the committed coefficient, and today c = 7.71446e-5 per C gives K = 1294.
 
 Every step below is exact in the width given, for every COUNT, every pair of trim words and every 16-bit K, so nothing wraps. `x >> n` is an arithmetic shift, that is floor(x / 2^n), which rounds towards minus infinity also for negative x. Integer division that truncates towards zero, as in C, gives other results for negative values.
 
@@ -46,7 +46,7 @@ Every step below is exact in the width given, for every COUNT, every pair of tri
 
 So there are four truncations towards minus infinity (steps 3, 4, 7 and 9) and one rounding (step 11), in that order. T_LIN is never rounded on its own. Step 3 limits T_LIN to -552 C ... 472 C, far beyond anything the sensor reads, and step 12 saturates the result, so a count whose T_OUT lies below -256 C reads -32768 (0x8000) and one above 255.99 C reads 32767 (0x7FFF). With the committed K, T_OUT rises with T_LIN over the whole limited range, so every count beyond that range reads the nearer limit too. For example, N1 = 12000 and N2 = 14001 give TRIM_GAIN = 65503, and COUNT = 0 then reads 0x8000.
 
-A worked example with the trim words above (TRIM_OFFSET = 6050, TRIM_GAIN = 32125, K = 1369) and COUNT = 9000:
+A worked example with the trim words above (TRIM_OFFSET = 6050, TRIM_GAIN = 32125, K = 1294) and COUNT = 9000:
 
 | Step | Value | In C |
 |---|---|---|
@@ -57,12 +57,12 @@ A worked example with the trim words above (TRIM_OFFSET = 6050, TRIM_GAIN = 3212
 | H | -8864 | -34.625 |
 | S | -205077504 | -3129.234 C^2 |
 | Q | -50068 | -3129.25 C^2 |
-| B | -68543092 | -0.25534 |
-| E | -2092 | -0.25537 |
-| U | 410608 | 50.12305 |
-| R, TEMP | 6416 (0x1910) | 50.125 |
+| B | -64787992 | -0.24135 |
+| E | -1978 | -0.24146 |
+| U | 410722 | 50.13696 |
+| R, TEMP | 6418 (0x1912) | 50.141 |
 
-In real numbers the same count gives T_LIN = 50.37852 C and T_OUT = 50.12320 C, that is 6415.77 LSB, so TEMP is 0.23 LSB from the equations. Q and E show the floor of a negative value: -50067.75 becomes -50068 and -2091.77 becomes -2092.
+In real numbers the same count gives T_LIN = 50.37852 C and T_OUT = 50.13713 C, that is 6417.55 LSB, so TEMP is 0.45 LSB from the equations. Q and E show the floor of a negative value: -50067.75 becomes -50068 and -1977.17 becomes -1978.
 
 ## In the logic
 

@@ -79,7 +79,7 @@ The tester converts once at -40 C and once at 85 C, in normal mode with the full
     T_LIN = -40 + (COUNT - TRIM_OFFSET) x TRIM_GAIN / 2^20
     TEMP = T_LIN + c (T_LIN + 40)(T_LIN - 85), in 1/128 C
 
-where c is one curvature coefficient taken from the typical corner and built into the logic (8.15944e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5726 and N2 = 9297, as the model gives at tt, make TRIM_GAIN = 36705, that is 0.0350 C per count.
+where c is one curvature coefficient taken from the typical corner and built into the logic (7.71446e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5726 and N2 = 9297, as the model gives at tt, make TRIM_GAIN = 36705, that is 0.0350 C per count.
 
 ## Electrical characteristics
 
