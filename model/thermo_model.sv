@@ -3,8 +3,9 @@
 // Real-number model of the temperature sensor macro for chip-level simulation.
 // The bias gives a ramp current that is cubic in temperature, and every period needs the
 // ramp charge C VREF plus a dead time that follows the current at the bias diode node, so
-// f = I_ramp / (C VREF + I_ramp t_dead). The oscillator's phase is the integral of f with its
-// white and flicker frequency noise, updated at every change of an input, and both COUNT and
+// f = I_ramp / (C VREF + I_ramp t_dead). The supply scales the ramp current and the dead time, and
+// below the minimum supply the oscillator stops. The oscillator's phase is the integral of f with
+// its white and flicker frequency noise, updated at every change of an input, and both COUNT and
 // OSC_OUT are read from that phase.
 
 // parameter sets of the corners, typical by default
@@ -26,8 +27,9 @@ module thermo_model #(
     parameter real MIRROR_OFFSET_LINEAR = `THERMO_TT_MIRROR_OFFSET_LINEAR,
     parameter real MIRROR_OFFSET_QUADRATIC = `THERMO_TT_MIRROR_OFFSET_QUADRATIC,
 
-    // charge per period: C VREF, and t_dead = Q_dead(T) / I_VBP + t0(T) + t_1uA(T) sqrt(1 uA / I_VBP)
-    // Q_dead and t_1uA are given like the current, t0 in s, s/C and s/C^2 about 27 C.
+    // charge per period: C VREF, and
+    // t_dead = Q_dead(T) / I_VBP + t0(T) + t_1uA(T) sqrt(1 uA / I_VBP) - t_fall(T) I_VBP / 1 uA
+    // Q_dead is given like the current, t0, t_1uA and t_fall in s, s/C and s/C^2 about 27 C.
     parameter real RAMP_CAPACITANCE = `THERMO_TT_RAMP_CAPACITANCE,
     parameter real DEAD_CHARGE_27 = `THERMO_TT_DEAD_CHARGE_27,
     parameter real DEAD_CHARGE_LINEAR = `THERMO_TT_DEAD_CHARGE_LINEAR,
@@ -38,10 +40,33 @@ module thermo_model #(
     parameter real DEAD_DELAY_27 = `THERMO_TT_DEAD_DELAY_27,
     parameter real DEAD_DELAY_LINEAR = `THERMO_TT_DEAD_DELAY_LINEAR,
     parameter real DEAD_DELAY_QUADRATIC = `THERMO_TT_DEAD_DELAY_QUADRATIC,
+    parameter real DEAD_FALL_27 = `THERMO_TT_DEAD_FALL_27,
+    parameter real DEAD_FALL_LINEAR = `THERMO_TT_DEAD_FALL_LINEAR,
+    parameter real DEAD_FALL_QUADRATIC = `THERMO_TT_DEAD_FALL_QUADRATIC,
 
-    // fractional frequency change per volt about the supply that the set was fitted at
+    // Supply: the ramp current in normal mode, the mirror's copy in IFORCE mode and the dead time
+    // each change by the factor 1 + a(T) dV + b(T) dV^2, dV = VDD_V - SUPPLY_NOMINAL. The
+    // coefficients a (PER_VOLT) and b (PER_VOLT2) are given in 1/V and 1/V^2, per C and per C^2
+    // about 27 C.
     parameter real SUPPLY_NOMINAL = `THERMO_TT_SUPPLY_NOMINAL,
-    parameter real SUPPLY_SLOPE = `THERMO_TT_SUPPLY_SLOPE,
+    parameter real RAMP_PER_VOLT_27 = `THERMO_TT_RAMP_PER_VOLT_27,
+    parameter real RAMP_PER_VOLT_LINEAR = `THERMO_TT_RAMP_PER_VOLT_LINEAR,
+    parameter real RAMP_PER_VOLT_QUADRATIC = `THERMO_TT_RAMP_PER_VOLT_QUADRATIC,
+    parameter real RAMP_PER_VOLT2_27 = `THERMO_TT_RAMP_PER_VOLT2_27,
+    parameter real RAMP_PER_VOLT2_LINEAR = `THERMO_TT_RAMP_PER_VOLT2_LINEAR,
+    parameter real RAMP_PER_VOLT2_QUADRATIC = `THERMO_TT_RAMP_PER_VOLT2_QUADRATIC,
+    parameter real MIRROR_PER_VOLT_27 = `THERMO_TT_MIRROR_PER_VOLT_27,
+    parameter real MIRROR_PER_VOLT_LINEAR = `THERMO_TT_MIRROR_PER_VOLT_LINEAR,
+    parameter real MIRROR_PER_VOLT_QUADRATIC = `THERMO_TT_MIRROR_PER_VOLT_QUADRATIC,
+    parameter real MIRROR_PER_VOLT2_27 = `THERMO_TT_MIRROR_PER_VOLT2_27,
+    parameter real MIRROR_PER_VOLT2_LINEAR = `THERMO_TT_MIRROR_PER_VOLT2_LINEAR,
+    parameter real MIRROR_PER_VOLT2_QUADRATIC = `THERMO_TT_MIRROR_PER_VOLT2_QUADRATIC,
+    parameter real DEAD_PER_VOLT_27 = `THERMO_TT_DEAD_PER_VOLT_27,
+    parameter real DEAD_PER_VOLT_LINEAR = `THERMO_TT_DEAD_PER_VOLT_LINEAR,
+    parameter real DEAD_PER_VOLT_QUADRATIC = `THERMO_TT_DEAD_PER_VOLT_QUADRATIC,
+    parameter real DEAD_PER_VOLT2_27 = `THERMO_TT_DEAD_PER_VOLT2_27,
+    parameter real DEAD_PER_VOLT2_LINEAR = `THERMO_TT_DEAD_PER_VOLT2_LINEAR,
+    parameter real DEAD_PER_VOLT2_QUADRATIC = `THERMO_TT_DEAD_PER_VOLT2_QUADRATIC,
 
     // white frequency noise, sigma_y^2(tau) = WHITE_NOISE / tau, and the rms fractional error
     // of each first-order stage of the flicker
@@ -74,6 +99,9 @@ module thermo_model #(
   // Besides Q_dead / I_VBP and t0, a part of the dead time scales as 1/sqrt(I_VBP), like the
   // comparator's first-stage time constant, and is given at this current. With the first two
   // terms alone, fitted at 1 and 5 uA, the model ran 0.1 to 0.4 % fast at the bias's own current.
+  // The last part shortens the dead time in proportion to I_VBP. At fs and 85 C the dead time
+  // falls faster than 1/I_VBP above 4 uA, and without this part, every term held at least zero,
+  // the fit missed the transistors by 0.17 % and normal mode by 0.16 %.
   localparam real DEAD_DELAY_CURRENT = 1.0e-6;
 
   // Flicker is a sum of first-order stages with equal variance and time constants spaced
@@ -106,29 +134,62 @@ module thermo_model #(
     return value_27 * (1.0 + dt * (linear + dt * (quadratic + dt * cubic)));
   endfunction
 
-  // Frequency in Hz without noise, or 0 where the oscillator cannot run.
+  function automatic real absolute_about_27(input real value_27, input real linear, input real quadratic,
+                                            input real temp_c);
+    real dt;
+    dt = temp_c - 27.0;
+    return value_27 + dt * (linear + dt * quadratic);
+  endfunction
+
+  function automatic real supply_factor(input real per_volt_27, input real per_volt_linear,
+                                        input real per_volt_quadratic, input real per_volt2_27,
+                                        input real per_volt2_linear, input real per_volt2_quadratic,
+                                        input real temp_c);
+    real dv;
+    dv = VDD_V - SUPPLY_NOMINAL;
+    return 1.0 + dv * absolute_about_27(per_volt_27, per_volt_linear, per_volt_quadratic, temp_c)
+               + dv * dv * absolute_about_27(per_volt2_27, per_volt2_linear, per_volt2_quadratic, temp_c);
+  endfunction
+
+  // Frequency in Hz without noise, or 0 where the oscillator cannot run. Below the minimum
+  // supply, and for a VDD_V that is not a number, it is stopped.
   function automatic real frequency();
-    real bias, ramp, dt, gain, offset, dead_time, charge, supply;
-    dt = TEMP_C - 27.0;
+    real bias, ramp, gain, offset, mirror, fixed, delay, fall, dead_time, charge;
+    if (!(VDD_V >= SUPPLY_LOW)) return 0.0;
+
     gain = about_27(MIRROR_GAIN, MIRROR_GAIN_LINEAR, MIRROR_GAIN_QUADRATIC, 0.0, TEMP_C);
-    offset = MIRROR_OFFSET + dt * (MIRROR_OFFSET_LINEAR + dt * MIRROR_OFFSET_QUADRATIC);
+    offset = absolute_about_27(MIRROR_OFFSET, MIRROR_OFFSET_LINEAR, MIRROR_OFFSET_QUADRATIC, TEMP_C);
+    mirror = supply_factor(MIRROR_PER_VOLT_27, MIRROR_PER_VOLT_LINEAR, MIRROR_PER_VOLT_QUADRATIC,
+                           MIRROR_PER_VOLT2_27, MIRROR_PER_VOLT2_LINEAR, MIRROR_PER_VOLT2_QUADRATIC, TEMP_C);
     if (TEST_IFORCE === 1'b1) begin
       bias = IFORCE_A;
-      ramp = gain * IFORCE_A + offset;
+      ramp = (gain * IFORCE_A + offset) * mirror;
     end else begin
-      ramp = about_27(CURRENT_27, CURRENT_LINEAR, CURRENT_QUADRATIC, CURRENT_CUBIC, TEMP_C);
-      bias = (ramp - offset) / gain;
+      ramp = about_27(CURRENT_27, CURRENT_LINEAR, CURRENT_QUADRATIC, CURRENT_CUBIC, TEMP_C)
+           * supply_factor(RAMP_PER_VOLT_27, RAMP_PER_VOLT_LINEAR, RAMP_PER_VOLT_QUADRATIC,
+                           RAMP_PER_VOLT2_27, RAMP_PER_VOLT2_LINEAR, RAMP_PER_VOLT2_QUADRATIC, TEMP_C);
+      bias = (ramp / mirror - offset) / gain;
     end
     if (gain <= 0.0 || bias <= 0.0 || ramp <= 0.0 || VREF_V < 0.1) return 0.0;
 
+    // t0, t_1uA and t_fall are fitted at least zero, but a quadratic through three such values
+    // can dip below zero between them. Far above the fit's 5 uA the law could give a negative
+    // dead time, which stops at zero.
+    fixed = absolute_about_27(DEAD_TIME_27, DEAD_TIME_LINEAR, DEAD_TIME_QUADRATIC, TEMP_C);
+    delay = absolute_about_27(DEAD_DELAY_27, DEAD_DELAY_LINEAR, DEAD_DELAY_QUADRATIC, TEMP_C);
+    fall = absolute_about_27(DEAD_FALL_27, DEAD_FALL_LINEAR, DEAD_FALL_QUADRATIC, TEMP_C);
+    if (fixed < 0.0) fixed = 0.0;
+    if (delay < 0.0) delay = 0.0;
+    if (fall < 0.0) fall = 0.0;
     dead_time = about_27(DEAD_CHARGE_27, DEAD_CHARGE_LINEAR, DEAD_CHARGE_QUADRATIC, 0.0, TEMP_C) / bias
-              + DEAD_TIME_27 + dt * (DEAD_TIME_LINEAR + dt * DEAD_TIME_QUADRATIC)
-              + about_27(DEAD_DELAY_27, DEAD_DELAY_LINEAR, DEAD_DELAY_QUADRATIC, 0.0, TEMP_C)
-              * $sqrt(DEAD_DELAY_CURRENT / bias);
+              + fixed + delay * $sqrt(DEAD_DELAY_CURRENT / bias) - fall * bias / DEAD_DELAY_CURRENT;
+    if (dead_time < 0.0) dead_time = 0.0;
+    dead_time = dead_time * supply_factor(DEAD_PER_VOLT_27, DEAD_PER_VOLT_LINEAR, DEAD_PER_VOLT_QUADRATIC,
+                                          DEAD_PER_VOLT2_27, DEAD_PER_VOLT2_LINEAR, DEAD_PER_VOLT2_QUADRATIC,
+                                          TEMP_C);
     charge = RAMP_CAPACITANCE * VREF_V + ramp * dead_time;
-    supply = 1.0 + SUPPLY_SLOPE * (VDD_V - SUPPLY_NOMINAL);
-    if (charge <= 0.0 || supply <= 0.0) return 0.0;
-    return supply * ramp / charge;
+    if (charge <= 0.0) return 0.0;
+    return ramp / charge;
   endfunction
 
   // Noise
@@ -200,24 +261,34 @@ module thermo_model #(
   end
 
   // Supply range
-  bit supply_warned = 1'b0;
+  // Out of range is an error while RST_N is high, once for each excursion below or above it. A
+  // chip's supply ramps up from 0 V under its power-on reset, and that ramp must stay quiet.
+  string instance_name = $sformatf("%m");
+  int supply_side = 0;
+  int supply_errors = 0;
 
   function automatic void check_supply();
-    if (VDD_V >= SUPPLY_LOW && VDD_V <= SUPPLY_HIGH) supply_warned = 1'b0;
-    else if (!supply_warned) begin
-      $display("WARNING: %m: VDD_V = %0.3f V at %0.3f ns, outside %0.2f to %0.2f V; the supply law is extrapolated",
-               VDD_V, $realtime, SUPPLY_LOW, SUPPLY_HIGH);
-      supply_warned = 1'b1;
+    int side;
+    side = VDD_V > SUPPLY_HIGH ? 1 : VDD_V >= SUPPLY_LOW ? 0 : -1;
+    if (side == 0) supply_side = 0;
+    else if (RST_N === 1'b1 && side != supply_side) begin
+      if (side > 0)
+        $error("%s: VDD_V is %0.3f V, above %0.2f V; the supply law is extrapolated", instance_name, VDD_V,
+               SUPPLY_HIGH);
+      else
+        $error("%s: VDD_V is %0.3f V, below %0.2f V or unconnected; the oscillator is stopped", instance_name,
+               VDD_V, SUPPLY_LOW);
+      supply_side = side;
+      supply_errors++;
     end
   endfunction
 
-  // The first pass sets the rate before any input has been driven, so it does not check
-  // the supply; a conversion's start does.
+  always @(VDD_V or RST_N) check_supply();
+
   always begin : rate_updates
     advance();
     rate = frequency();
     @(TEMP_C or VDD_V or VREF_V or IFORCE_A or TEST_IFORCE);
-    check_supply();
   end
 
   // Buffered OSC pulses

@@ -1,5 +1,5 @@
-* model current: ramp current of bias and mirror at seven temperatures, and the mirror's copy
-* of a forced current at -40, 27 and 85 C, RAMP held at mid-ramp
+* model current: ramp current of bias and mirror at seven temperatures, the mirror's copy of a
+* forced current at -40, 27 and 85 C, and both at 1.62, 1.8 and 1.98 V, RAMP held at mid-ramp
 
 vsup vsup 0 {vdd}
 rsup vsup vsl 2
@@ -66,6 +66,33 @@ while k < 6
   let force_ua = force * 1e6
   let iramp_ua = i(vsense) * 1e6
   print temp_c force_ua iramp_ua >> mirror.txt
+  destroy all
+  let k = k + 1
+end
+
+* both at the three supplies and the corner's own, 3 uA forced
+compose supplies values 1.62 1.8 1.98 $&vdd_c
+let k = 0
+while k < 12
+  let temp_set = mirror_temps[floor(k / 4)]
+  let supply = supplies[k - 4 * floor(k / 4)]
+  option temp = $&temp_set
+  alter vsup dc = $&supply
+  alter vtif dc = 0
+  alter iforce dc = 0
+  op
+  let temp_c = temp_set
+  let vdd_v = supply
+  let iramp_ua = i(vsense) * 1e6
+  let vr_mv = v(xcore.xbias.vr) * 1000
+  let startup_vgs_mv = v(xcore.xbias.st) * 1000
+  print temp_c vdd_v iramp_ua vr_mv startup_vgs_mv >> supply.txt
+  destroy all
+  alter vtif dc = $&supply
+  alter iforce dc = 3e-6
+  op
+  let copy_ua = i(vsense) * 1e6
+  print copy_ua >> supply.txt
   destroy all
   let k = k + 1
 end

@@ -16,7 +16,10 @@ PARAMETERS = ("CURRENT_27", "CURRENT_LINEAR", "CURRENT_QUADRATIC", "CURRENT_CUBI
               "MIRROR_GAIN_LINEAR", "MIRROR_GAIN_QUADRATIC", "MIRROR_OFFSET", "MIRROR_OFFSET_LINEAR",
               "MIRROR_OFFSET_QUADRATIC", "RAMP_CAPACITANCE", "DEAD_CHARGE_27", "DEAD_CHARGE_LINEAR", "DEAD_CHARGE_QUADRATIC",
               "DEAD_TIME_27", "DEAD_TIME_LINEAR", "DEAD_TIME_QUADRATIC", "DEAD_DELAY_27", "DEAD_DELAY_LINEAR",
-              "DEAD_DELAY_QUADRATIC", "SUPPLY_NOMINAL", "SUPPLY_SLOPE", "WHITE_NOISE", "FLICKER_NOISE", "VREF_V")
+              "DEAD_DELAY_QUADRATIC", "DEAD_FALL_27", "DEAD_FALL_LINEAR", "DEAD_FALL_QUADRATIC", "SUPPLY_NOMINAL",
+              *(f"{part}_{order}_{name}" for part in ("RAMP", "MIRROR", "DEAD") for order in ("PER_VOLT", "PER_VOLT2")
+                for name in ("27", "LINEAR", "QUADRATIC")),
+              "WHITE_NOISE", "FLICKER_NOISE", "VREF_V")
 MODEL_PARAMETERS = [name for name in PARAMETERS if name != "VREF_V"]
 LSB_C = 1 / 128
 
@@ -106,12 +109,13 @@ def run(parameters, sweep, conversions, hold_temp_c, seed):
         image = Path(folder) / "tb_records"
         Path(folder, "thermo_model_corners.svh").write_text(
             corners_header({"tt": parameters}, "the set that records.py was given", "benches/model/records.py"))
-        options = [f"-Ptb_records.{name}={value:.12g}" for name, value in parameters.items()]
+        options = [f"-Ptb_records.{name}={parameters[name]:.12g}" for name in ("SUPPLY_NOMINAL", "VREF_V")]
         options += [f"-Ptb_records.SWEEP={int(sweep)}", f"-Ptb_records.CONVERSIONS={conversions}",
                     f"-Ptb_records.HOLD_TEMP_C={hold_temp_c}", f"-Ptb_records.SEED={seed}"]
-        command = ["iverilog", "-g2012", "-I", str(ROOT / "rtl"), "-I", folder, "-o", str(image)]
+        # Icarus looks for an include in its working folder first, so it runs in the one that holds this set.
+        command = ["iverilog", "-g2012", "-I", folder, "-I", str(ROOT / "rtl"), "-o", str(image)]
         compiled = subprocess.run(command + options + [str(TESTBENCH), *map(str, SOURCES)],
-                                  capture_output=True, text=True)
+                                  capture_output=True, text=True, cwd=folder)
         if compiled.returncode != 0:
             raise RecordError(f"iverilog failed: {compiled.stderr.strip()}")
         result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)

@@ -16,6 +16,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = ROOT / "benches" / "model"
 TESTBENCH = BENCH / "tb_model.sv"
+SUPPLY_TESTBENCH = BENCH / "tb_supply.sv"
 MODEL = ROOT / "model" / "thermo_model.sv"
 
 spec = importlib.util.spec_from_file_location("allan", ROOT / "benches" / "allan.py")
@@ -28,15 +29,23 @@ import records as model_records  # noqa: E402
 CURRENT_TEMPS = (-40.0, -20.0, 0.0, 27.0, 45.0, 65.0, 85.0)
 FIT_TEMPS = (-40.0, 27.0, 85.0)
 CHECK_TEMPS = (0.0, 65.0)
-# IFORCE runs: both at every temperature, the middle one at the fit's temperatures only
-FORCED_UA = (1.0, 5.0)
-MIDDLE_UA = 3.0
+# IFORCE runs. The fit's grid runs at its temperatures, two currents of the grid and two between
+# its points at the check's, and normal mode's bias current at every supply.
+FIT_UA = (1.0, 2.0, 3.0, 4.0, 5.0)
+CHECK_UA = (1.0, 5.0)
+OFF_GRID_UA = (1.5, 2.5)
+BIAS_PARAMS = {-40.0: "bias_cold_ua", 27.0: "bias_room_ua", 85.0: "bias_hot_ua"}
+# the mirror's copy of a forced current at the fit's temperatures
+MIRROR_UA = (1.0, 5.0)
+SUPPLIES_V = (1.62, 1.8, 1.98)
 SUPPLY_LOW_V, SUPPLY_HIGH_V = 1.62, 1.98
+# normal-mode runs end this many periods of the fitted model after their start
+OSC_STOP_PERIODS = 7.5
 WINDOW_S = 2**16 / 16e6
 SHORT_WINDOW_S = 2**8 / 16e6
 CONVERSIONS = 200
 
-# the model's t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP)
+# the model's t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP) - t_fall I_VBP / 1 uA
 DELAY_REFERENCE_A = 1e-6
 
 # flicker stages of the model, as in model/thermo_model.sv
@@ -52,6 +61,13 @@ STARTUP_OFF_MV = allan.STARTUP_OFF_MV
 SPICE_ERRORS = re.compile(r"error|failed!|out of range|singular|timestep too small|no such vector", re.IGNORECASE)
 # ... apart from these notes of a converged operating point
 SPICE_NOTES = re.compile(r"gmin stepping failed|source stepping failed", re.IGNORECASE)
+
+# cases of tb_supply.sv, the stopped ones, and the errors that the model must report, in order
+SUPPLY_CASES = ("power_up", "in_range", "unconnected", "low", "restored", "zero", "zero_after_reset", "high",
+                "in_range_low", "drop")
+STOPPED_CASES = ("unconnected", "low", "zero", "zero_after_reset", "drop")
+SUPPLY_MESSAGES = (("tb_supply.unconnected", "below"), ("tb_supply.sensor", "below"), ("tb_supply.sensor", "below"),
+                   ("tb_supply.sensor", "above"), ("tb_supply.sensor", "below"))
 
 # curvature of the conversion, in the two-point trim at 27 C
 TRIM_LOW_C, TRIM_HIGH_C = -40.0, 85.0
@@ -274,44 +290,171 @@ def ramp_capacitance(records, mirror):
     return float(np.mean(values))
 
 
-def dead_time_terms(records, capacitance, mirror):
-    """(Q_dead, t0, t_1uA) from three IFORCE runs at one temperature.
+def nonnegative_least_squares(matrix, values):
+    """x >= 0 that minimises |matrix x - values|, for a few columns.
 
-    Each period less its ramp charge's time, C VREF / I_ramp, is Q_dead / I + t0 + t_1uA sqrt(1 uA / I)
-    with I the pin's current, so three currents give all three.
+    The constrained optimum is the unconstrained least squares on the columns that it leaves free,
+    so it is the cheapest of those solutions, over every set of columns, that has no negative term.
     """
-    if len(records) != 3:
-        raise BenchError(f"{len(records)} IFORCE runs at one temperature, expected 3")
-    rows, rests = [], []
-    for record in records:
-        check_forced(record)
-        bias = record["pin_ua"] * 1e-6
-        ramp_time = capacitance * record["vref_v"] / ramp_current(mirror, bias, record["temp_c"])
-        rest = record["period_ns"] * 1e-9 - ramp_time
-        if not rest > 0:
-            raise BenchError(f"IFORCE run at {record['temp_c']:g} C: the period {record['period_ns']:g} ns "
-                             f"is not longer than its ramp, {ramp_time * 1e9:g} ns")
-        rows.append([DELAY_REFERENCE_A / bias, 1.0, math.sqrt(DELAY_REFERENCE_A / bias)])
-        rests.append(rest)
-    currents = sorted(row[0] for row in rows)
+    matrix, values = np.asarray(matrix, float), np.asarray(values, float)
+    columns = matrix.shape[1]
+    best, best_cost = np.zeros(columns), float(np.sum(values**2))
+    for mask in range(1, 2**columns):
+        free = [column for column in range(columns) if mask >> column & 1]
+        solution = np.linalg.lstsq(matrix[:, free], values, rcond=None)[0]
+        if np.any(solution < 0):
+            continue
+        candidate = np.zeros(columns)
+        candidate[free] = solution
+        cost = float(np.sum((matrix @ candidate - values) ** 2))
+        if cost < best_cost:
+            best, best_cost = candidate, cost
+    return best
+
+
+def dead_time(record, capacitance, mirror, copy_factor=1.0):
+    """The run's period less its ramp time, C VREF / I_ramp, in s."""
+    check_forced(record)
+    ramp = ramp_current(mirror, record["pin_ua"] * 1e-6, record["temp_c"]) * copy_factor
+    rest = record["period_ns"] * 1e-9 - capacitance * record["vref_v"] / ramp
+    if not rest > 0:
+        raise BenchError(f"IFORCE run at {record['temp_c']:g} C, {record['force_ua']:g} uA: the period "
+                         f"{record['period_ns']:g} ns is not longer than its ramp")
+    return rest
+
+
+def dead_time_law(terms, bias):
+    charge, fixed, delay, fall = terms
+    return max(0.0, charge / bias + fixed + delay * math.sqrt(DELAY_REFERENCE_A / bias) - fall * bias / DELAY_REFERENCE_A)
+
+
+def dead_time_terms(records, capacitance, mirror):
+    """((Q_dead, t0, t_1uA, t_fall), residuals) from five or more IFORCE runs at one temperature.
+
+    The dead time of each run is Q_dead / I + t0 + t_1uA sqrt(1 uA / I) - t_fall I / 1 uA, with I the
+    pin's current. The four terms are fitted by least squares on the period's fractional error, none
+    below zero, and the residuals are those fractional errors, in the runs' order.
+    """
+    if len(records) < 5:
+        raise BenchError(f"{len(records)} IFORCE runs at one temperature, expected 5 or more")
+    currents = sorted(record["pin_ua"] for record in records)
     if min(high - low for low, high in zip(currents, currents[1:])) < 1e-3 * currents[-1]:
         raise BenchError("two IFORCE runs at one temperature have the same current")
-    scaled, fixed, delay = np.linalg.solve(np.array(rows), np.array(rests))
-    return float(scaled * DELAY_REFERENCE_A), float(fixed), float(delay)
+    rows, rests = [], []
+    for record in records:
+        ratio = DELAY_REFERENCE_A / (record["pin_ua"] * 1e-6)
+        period = record["period_ns"] * 1e-9
+        # terms in ns
+        rows.append(np.array([ratio, 1.0, math.sqrt(ratio), -1.0 / ratio]) * 1e-9 / period)
+        rests.append(dead_time(record, capacitance, mirror) / period)
+    rows, rests = np.array(rows), np.array(rests)
+    solution = nonnegative_least_squares(rows, rests)
+    charge, fixed, delay, fall = (float(value) * 1e-9 for value in solution)
+    return (charge * DELAY_REFERENCE_A, fixed, delay, fall), [float(value) for value in rows @ solution - rests]
 
 
-def fit_model(current, mirror_records, forced, supply_nominal, supply_slope, white, flicker):
-    """Model parameters from the block runs: current, mirror's copy and the IFORCE runs at FIT_TEMPS."""
+def supply_coefficients(deviations):
+    """(a, b) of the factor 1 + a dV + b dV^2, least squares through {dV: factor - 1}; 1 at dV = 0."""
+    steps = sorted(deviations)
+    if len(steps) < 2 or any(abs(step) < 0.05 for step in steps) or steps[-1] - steps[0] < 0.05:
+        raise BenchError(f"a supply law needs two supplies or more away from the corner's, not steps {steps}")
+    matrix = np.array([[step, step * step] for step in steps])
+    first, second = np.linalg.lstsq(matrix, np.array([deviations[step] for step in steps]), rcond=None)[0]
+    return float(first), float(second)
+
+
+def supply_factor(coefficients, temp_c, step):
+    """1 + a(T) dV + b(T) dV^2 of one part, its coefficients as quadratics about 27 C."""
+    first, second = coefficients
+    return 1.0 + step * absolute_value(first, temp_c) + step * step * absolute_value(second, temp_c)
+
+
+def supply_records_at(ops, temp, supply):
+    found = [r for r in ops if r["temp_c"] == temp and abs(r["vdd_v"] - supply) < 1e-6]
+    if not found:
+        raise BenchError(f"supply.txt: no operating point at {temp:g} C and {supply:g} V")
+    return found[0]
+
+
+def bias_currents(current, mirror):
+    """Normal mode's bias current at each of FIT_TEMPS, uA to four places, from its ramp current."""
+    found = {}
+    for temp in FIT_TEMPS:
+        records = [r for r in current if r["temp_c"] == temp]
+        if len(records) != 1:
+            raise BenchError(f"current.txt: {len(records)} operating points at {temp:g} C")
+        gain, offset = mirror_at(mirror, temp)
+        bias = (records[0]["iramp_ua"] * 1e-6 - offset) / gain
+        if not 0 < bias < 10e-6:
+            raise BenchError(f"normal mode's bias current at {temp:g} C is {bias:g} A")
+        found[temp] = round(bias * 1e6, 4)
+    return found
+
+
+def fit_supply(ops, supply_runs, capacitance, mirror, terms, supply_nominal):
+    """Supply laws of the ramp current, the mirror's copy and the dead time, each a quadratic in the
+    supply step with coefficients quadratic in temperature.
+
+    The ramp current and the copy of 3 uA come from operating points. The dead time comes from IFORCE
+    runs at normal mode's bias current, at the other supplies against the corner's. The dead time's
+    supply dependence grows as the current falls, so a run at 3 uA left the model's slope 0.05 %/V
+    low at -40 C (tt). Each run is taken against the fitted law at its own pin current, since the
+    shunt's share of it follows the supply.
+    """
+    parts = {"ramp": [], "mirror": [], "dead": []}
+    for temp in FIT_TEMPS:
+        base = supply_records_at(ops, temp, supply_nominal)
+        runs = [r for r in supply_runs if r["temp_c"] == temp]
+        reference = [r for r in runs if abs(r["vdd_v"] - supply_nominal) < 1e-6]
+        if len(reference) != 1 or len(runs) < 3:
+            raise BenchError(f"{len(runs)} IFORCE runs for the supply at {temp:g} C, {len(reference)} of them at "
+                             f"the corner's supply")
+        if max(r["force_ua"] for r in runs) - min(r["force_ua"] for r in runs) > 1e-6:
+            raise BenchError(f"the IFORCE runs for the supply at {temp:g} C differ in current")
+        reference = reference[0]
+        base_dead = dead_time(reference, capacitance, mirror) / dead_time_law(terms[temp], reference["pin_ua"] * 1e-6)
+        ramp, copy, dead = {}, {}, {}
+        for supply in sorted({round(r["vdd_v"], 6) for r in ops if r["temp_c"] == temp}):
+            if abs(supply - supply_nominal) < 1e-6:
+                continue
+            op = supply_records_at(ops, temp, supply)
+            ramp[supply - supply_nominal] = op["iramp_ua"] / base["iramp_ua"] - 1
+            copy[supply - supply_nominal] = op["copy_ua"] / base["copy_ua"] - 1
+        for run in runs:
+            step = run["vdd_v"] - supply_nominal
+            if abs(step) < 1e-6:
+                continue
+            matched = [value for key, value in copy.items() if abs(key - step) < 1e-6]
+            if not matched:
+                raise BenchError(f"no copy of the mirror at {run['vdd_v']:g} V and {temp:g} C")
+            rest = dead_time(run, capacitance, mirror, 1 + matched[0])
+            dead[step] = rest / dead_time_law(terms[temp], run["pin_ua"] * 1e-6) / base_dead - 1
+        parts["ramp"].append(supply_coefficients(ramp))
+        parts["mirror"].append(supply_coefficients(copy))
+        parts["dead"].append(supply_coefficients(dead))
+    return {name: (line_about_27(FIT_TEMPS, [first for first, _ in fits]),
+                   line_about_27(FIT_TEMPS, [second for _, second in fits]))
+            for name, fits in parts.items()}
+
+
+def fit_model(current, mirror_records, forced, ops, supply_runs, supply_nominal, white, flicker):
+    """Model parameters from the block runs: current, mirror's copy, IFORCE runs on the grid at FIT_TEMPS,
+    and the operating points and IFORCE runs at every supply. Returns the parameters and, at each of
+    FIT_TEMPS, the dead-time terms and their residuals."""
     current_fit = polynomial_about_27([r["temp_c"] for r in current], [r["iramp_ua"] * 1e-6 for r in current], 3)
     mirror = fit_mirror(mirror_records)
     capacitance = ramp_capacitance(forced, mirror)
-    terms = [dead_time_terms([r for r in forced if r["temp_c"] == temp], capacitance, mirror) for temp in FIT_TEMPS]
-    charge_fit = polynomial_about_27(FIT_TEMPS, [charge for charge, _, _ in terms], 2)
-    fixed_fit = line_about_27(FIT_TEMPS, [fixed for _, fixed, _ in terms])
-    delay_fit = polynomial_about_27(FIT_TEMPS, [delay for _, _, delay in terms], 2)
+    terms, residuals = {}, {}
+    for temp in FIT_TEMPS:
+        terms[temp], residuals[temp] = dead_time_terms([r for r in forced if r["temp_c"] == temp], capacitance, mirror)
+    charge_fit = polynomial_about_27(FIT_TEMPS, [terms[temp][0] for temp in FIT_TEMPS], 2)
+    fixed_fit = line_about_27(FIT_TEMPS, [terms[temp][1] for temp in FIT_TEMPS])
+    delay_fit = line_about_27(FIT_TEMPS, [terms[temp][2] for temp in FIT_TEMPS])
+    fall_fit = line_about_27(FIT_TEMPS, [terms[temp][3] for temp in FIT_TEMPS])
+    supply = fit_supply(ops, supply_runs, capacitance, mirror, terms, supply_nominal)
     if not white >= 0 or not flicker >= 0:
         raise BenchError(f"noise levels {white:g} and {flicker:g}")
-    return {
+    params = {
         "CURRENT_27": current_fit[0],
         "CURRENT_LINEAR": current_fit[1],
         "CURRENT_QUADRATIC": current_fit[2],
@@ -332,33 +475,51 @@ def fit_model(current, mirror_records, forced, supply_nominal, supply_slope, whi
         "DEAD_DELAY_27": delay_fit[0],
         "DEAD_DELAY_LINEAR": delay_fit[1],
         "DEAD_DELAY_QUADRATIC": delay_fit[2],
+        "DEAD_FALL_27": fall_fit[0],
+        "DEAD_FALL_LINEAR": fall_fit[1],
+        "DEAD_FALL_QUADRATIC": fall_fit[2],
         "SUPPLY_NOMINAL": supply_nominal,
-        "SUPPLY_SLOPE": supply_slope,
-        "WHITE_NOISE": white,
-        "FLICKER_NOISE": flicker,
     }
+    for part, prefix in (("ramp", "RAMP"), ("mirror", "MIRROR"), ("dead", "DEAD")):
+        for order, suffix in ((0, "PER_VOLT"), (1, "PER_VOLT2")):
+            for index, name in enumerate(("27", "LINEAR", "QUADRATIC")):
+                params[f"{prefix}_{suffix}_{name}"] = supply[part][order][index]
+    params["WHITE_NOISE"] = white
+    params["FLICKER_NOISE"] = flicker
+    return params, {"terms": terms, "residuals": residuals}
+
+
+def about_27_set(params, prefix):
+    """(PREFIX_27, PREFIX_LINEAR, PREFIX_QUADRATIC) of a parameter set."""
+    return tuple(params[f"{prefix}_{name}"] for name in ("27", "LINEAR", "QUADRATIC"))
 
 
 def model_frequency(params, temp_c, vref, iforce=None, vdd=None):
-    """The model's frequency law, for the fit's own tests; the bench reads the model's."""
+    """The model's frequency law, for the fit's own tests and the run lengths; the bench reads the model's."""
+    step = (params["SUPPLY_NOMINAL"] if vdd is None else vdd) - params["SUPPLY_NOMINAL"]
+    if vdd is not None and not vdd >= SUPPLY_LOW_V:
+        return 0.0
+
+    def factor(prefix):
+        return supply_factor((about_27_set(params, f"{prefix}_PER_VOLT"), about_27_set(params, f"{prefix}_PER_VOLT2")),
+                             temp_c, step)
+
     gain = polynomial_value((params["MIRROR_GAIN"], params["MIRROR_GAIN_LINEAR"], params["MIRROR_GAIN_QUADRATIC"]),
                             temp_c)
     offset = absolute_value((params["MIRROR_OFFSET"], params["MIRROR_OFFSET_LINEAR"], params["MIRROR_OFFSET_QUADRATIC"]),
                             temp_c)
     if iforce is None:
         ramp = polynomial_value((params["CURRENT_27"], params["CURRENT_LINEAR"], params["CURRENT_QUADRATIC"],
-                                 params["CURRENT_CUBIC"]), temp_c)
-        bias = (ramp - offset) / gain
+                                 params["CURRENT_CUBIC"]), temp_c) * factor("RAMP")
+        bias = (ramp / factor("MIRROR") - offset) / gain
     else:
-        bias, ramp = iforce, gain * iforce + offset
-    charge = polynomial_value((params["DEAD_CHARGE_27"], params["DEAD_CHARGE_LINEAR"], params["DEAD_CHARGE_QUADRATIC"]),
-                              temp_c)
-    fixed = absolute_value((params["DEAD_TIME_27"], params["DEAD_TIME_LINEAR"], params["DEAD_TIME_QUADRATIC"]), temp_c)
-    delay = polynomial_value((params["DEAD_DELAY_27"], params["DEAD_DELAY_LINEAR"], params["DEAD_DELAY_QUADRATIC"]),
-                             temp_c)
-    dead_time = charge / bias + fixed + delay * math.sqrt(DELAY_REFERENCE_A / bias)
-    supply = 1.0 + params["SUPPLY_SLOPE"] * ((params["SUPPLY_NOMINAL"] if vdd is None else vdd) - params["SUPPLY_NOMINAL"])
-    return supply * ramp / (params["RAMP_CAPACITANCE"] * vref + ramp * dead_time)
+        bias, ramp = iforce, (gain * iforce + offset) * factor("MIRROR")
+    charge = polynomial_value(about_27_set(params, "DEAD_CHARGE"), temp_c)
+    fixed = max(0.0, absolute_value(about_27_set(params, "DEAD_TIME"), temp_c))
+    delay = max(0.0, absolute_value(about_27_set(params, "DEAD_DELAY"), temp_c))
+    fall = max(0.0, absolute_value(about_27_set(params, "DEAD_FALL"), temp_c))
+    dead = dead_time_law((charge, fixed, delay, fall), bias) * factor("DEAD")
+    return ramp / (params["RAMP_CAPACITANCE"] * vref + ramp * dead)
 
 
 def supply_slope(freq_low, freq_high, freq_nominal, low=SUPPLY_LOW_V, high=SUPPLY_HIGH_V):
@@ -366,6 +527,17 @@ def supply_slope(freq_low, freq_high, freq_nominal, low=SUPPLY_LOW_V, high=SUPPL
     if not (freq_low > 0 and freq_high > 0 and freq_nominal > 0) or not high > low:
         raise BenchError(f"supply slope from {freq_low:g}, {freq_high:g} and {freq_nominal:g} Hz")
     return (freq_high - freq_low) / ((high - low) * freq_nominal)
+
+
+def run_lengths(params, vref, supply_nominal, periods=OSC_STOP_PERIODS):
+    """Length of the normal-mode runs at each of FIT_TEMPS, s: the periods at the slowest of its supplies."""
+    lengths = []
+    for temp in FIT_TEMPS:
+        slowest = min(model_frequency(params, temp, vref, vdd=vdd) for vdd in (supply_nominal, SUPPLY_LOW_V, SUPPLY_HIGH_V))
+        if not slowest > 0 or not math.isfinite(slowest):
+            raise BenchError(f"the fitted model gives {slowest:g} Hz at {temp:g} C")
+        lengths.append(periods / slowest)
+    return lengths
 
 
 # ---------------------------------------------------------------- noise
@@ -544,13 +716,14 @@ def run_model(folder, params, corner_temp, vref, seed, points, sweep_steps=10, s
     (folder / "points.txt").write_text(
         "".join(f"{mode} {temp:.6g} {vdd:.6g} {iforce:.9g}\n" for mode, temp, vdd, iforce in points))
     image = folder / "tb_model"
-    options = [f"-Ptb_model.{name}={value:.12g}" for name, value in params.items()]
-    options += [f"-Ptb_model.CORNER_TEMP_C={corner_temp:.6g}", f"-Ptb_model.VREF_V={vref:.9g}",
-                f"-Ptb_model.CONVERSIONS={CONVERSIONS}", f"-Ptb_model.SWEEP_STEPS={sweep_steps}",
-                f"-Ptb_model.SWEEP_CONVERSIONS={sweep_conversions}", f"-Ptb_model.SEED={seed}"]
+    options = [f"-Ptb_model.SUPPLY_NOMINAL={params['SUPPLY_NOMINAL']:.9g}",
+               f"-Ptb_model.CORNER_TEMP_C={corner_temp:.6g}", f"-Ptb_model.VREF_V={vref:.9g}",
+               f"-Ptb_model.CONVERSIONS={CONVERSIONS}", f"-Ptb_model.SWEEP_STEPS={sweep_steps}",
+               f"-Ptb_model.SWEEP_CONVERSIONS={sweep_conversions}", f"-Ptb_model.SEED={seed}"]
+    # Icarus looks for an include in its working folder first, so it runs in the one that holds this set.
     compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), *options,
                                str(TESTBENCH), str(MODEL)],
-                              capture_output=True, text=True)
+                              capture_output=True, text=True, cwd=folder)
     if compiled.returncode != 0:
         raise BenchError(f"model: iverilog failed: {compiled.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder)
@@ -558,6 +731,71 @@ def run_model(folder, params, corner_temp, vref, seed, points, sweep_steps=10, s
     if result.returncode != 0:
         raise BenchError(f"model: vvp exited with {result.returncode}, see {folder / 'tb_model.log'}")
     return read_model_output(result.stdout, points, CONVERSIONS, sweep_steps, sweep_conversions)
+
+
+def read_supply_output(text):
+    """Figures of tb_supply.sv: failed checks, edges and conversions without ERR below the minimum
+    supply, errors reported, and errors under the power-up ramp.
+
+    The testbench counts its own failed checks. Each error message that is missing, extra or not the
+    expected one counts as a failed check too.
+    """
+    cases, messages, failures = {}, [], None
+    for line in text.split("\n"):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].startswith("WARNING"):
+            raise BenchError(f"supply cases: {line.strip()}")
+        if words[0] == "ERROR:":
+            match = re.search(r"(\S+): VDD_V is \S+ V, (above|below) ", line)
+            if not match:
+                raise BenchError(f"supply cases: unreadable error {line.strip()!r}")
+            messages.append((match[1], match[2]))
+            continue
+        try:
+            if words[0] == "case" and len(words) >= 2 and len(words) % 2 == 0:
+                if words[1] in cases:
+                    raise BenchError(f"supply cases: case {words[1]} twice")
+                cases[words[1]] = {key: int(value) for key, value in zip(words[2::2], words[3::2])
+                                   if key != "rate"}
+            elif words[:2] == ["end", "failures"] and len(words) == 3:
+                failures = int(words[2])
+        except ValueError:
+            raise BenchError(f"supply cases: unreadable line {line.strip()!r}") from None
+    if failures is None:
+        raise BenchError("supply cases: the testbench did not reach its end")
+    if tuple(cases) != SUPPLY_CASES:
+        raise BenchError(f"supply cases: ran {list(cases)}, expected {list(SUPPLY_CASES)}")
+    try:
+        low_edges = cases["power_up"]["edges_below"]
+        low_edges += sum(cases[name]["edges"] for name in STOPPED_CASES if name != "drop")
+        missed = sum(not (cases[name]["err"] == 1 and cases[name]["count"] == 0) for name in STOPPED_CASES)
+        power_up_errors = cases["power_up"]["errors"]
+    except KeyError as error:
+        raise BenchError(f"supply cases: no value {error}") from None
+    wrong = sum(found != expected for found, expected in zip(messages, SUPPLY_MESSAGES))
+    wrong += abs(len(messages) - len(SUPPLY_MESSAGES))
+    return {"failures": failures + wrong, "low_edges": low_edges, "missed_err": missed, "errors": len(messages),
+            "power_up_errors": power_up_errors}
+
+
+def run_supply_cases(folder, params, model=MODEL):
+    """tb_supply.sv on this run's parameter set, in its own folder."""
+    folder = Path(folder).resolve() / "supply_cases"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "thermo_model_corners.svh").write_text(
+        model_records.corners_header({"tt": params}, "this model bench run", "benches/model/run.py"))
+    image = folder / "tb_supply"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(folder), "-o", str(image), str(SUPPLY_TESTBENCH),
+                               str(model)], capture_output=True, text=True, cwd=folder)
+    if compiled.returncode != 0:
+        raise BenchError(f"supply cases: iverilog failed: {compiled.stderr.strip()}")
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, cwd=folder, timeout=600)
+    (folder / "tb_supply.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"supply cases: vvp exited with {result.returncode}, see {folder / 'tb_supply.log'}")
+    return read_supply_output(result.stdout)
 
 
 # ---------------------------------------------------------------- the bench
@@ -577,6 +815,42 @@ def environment(name):
     return value
 
 
+def other_supplies(supply_nominal):
+    return [supply for supply in SUPPLIES_V if abs(supply - supply_nominal) > 1e-6]
+
+
+def expected_forced(supply_nominal, biases):
+    """(temperature, current, supply) of the IFORCE runs in the deck's order, and how many of them are
+    the fit's grid, the checks and the supply's runs, given normal mode's bias current {temperature: uA}."""
+    grid = [(temp, force, supply_nominal) for temp in FIT_TEMPS for force in FIT_UA]
+    checks = [(temp, force, supply_nominal) for temp in CHECK_TEMPS for force in CHECK_UA + OFF_GRID_UA]
+    supplies = [(temp, biases[temp], supply) for temp in FIT_TEMPS
+                for supply in [supply_nominal] + other_supplies(supply_nominal)]
+    return grid + checks + supplies, (len(grid), len(checks), len(supplies))
+
+
+def expected_osc(supply_nominal):
+    """(temperature, supply) of the normal-mode runs, in the deck's order."""
+    runs = [(temp, supply_nominal) for temp in FIT_TEMPS]
+    runs += [(temp, supply) for supply in (SUPPLY_LOW_V, SUPPLY_HIGH_V) for temp in FIT_TEMPS
+             if abs(supply - supply_nominal) > 1e-6]
+    return runs
+
+
+def check_runs_match(records, expected, keys, path):
+    found = [tuple(round(record[key], 3) for key in keys) for record in records]
+    if found != [tuple(round(value, 3) for value in run) for run in expected]:
+        raise BenchError(f"{path}: the runs are not the deck's {expected}")
+
+
+def current_label(force):
+    return f"{force:g}".replace(".", "p")
+
+
+def temperature_label(temp):
+    return {-40.0: "cold", 27.0: "27", 85.0: "hot"}[temp]
+
+
 def bench():
     folder = Path(environment("SIGNOFF_DIR"))
     header = environment("SIGNOFF_HEADER")
@@ -585,7 +859,8 @@ def bench():
     corner_vdd = float(environment("SIGNOFF_VDD"))
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
-    # ramp current at seven temperatures, and the mirror's copy of a forced current
+    # ramp current at seven temperatures, the mirror's copy of a forced current, and both at the
+    # three supplies
     folder.mkdir(parents=True, exist_ok=True)
     held = folder / "core_ramp.spice"
     held.write_text(ramp_core(netlist))
@@ -594,25 +869,34 @@ def bench():
                            ("temp_c", "iramp_ua", "vr_mv", "startup_vgs_mv", "vbp_v", "vbpc_v", "vn_v"),
                            len(CURRENT_TEMPS))
     check_temps(current, CURRENT_TEMPS, "current.txt")
-    for record in current:
-        allan.check_bias(record["vr_mv"], f"current.txt at {record['temp_c']:g} C")
+    mirror = read_records(run / "mirror.txt", ("temp_c", "force_ua", "iramp_ua"), len(FIT_TEMPS) * len(MIRROR_UA))
+    check_temps(mirror, [temp for temp in FIT_TEMPS for _ in MIRROR_UA], "mirror.txt")
+    supplies = SUPPLIES_V + (corner_vdd,)
+    ops = read_records(run / "supply.txt", ("temp_c", "vdd_v", "iramp_ua", "vr_mv", "startup_vgs_mv", "copy_ua"),
+                       len(FIT_TEMPS) * len(supplies))
+    check_runs_match(ops, [(temp, supply) for temp in FIT_TEMPS for supply in supplies], ("temp_c", "vdd_v"),
+                     "supply.txt")
+    for record in current + ops:
+        where = f"operating point at {record['temp_c']:g} C" + (f", {record['vdd_v']:g} V" if "vdd_v" in record else "")
+        allan.check_bias(record["vr_mv"], where)
         if record["startup_vgs_mv"] >= STARTUP_OFF_MV:
-            raise BenchError(f"current.txt at {record['temp_c']:g} C: the start-up device is on")
-    mirror = read_records(run / "mirror.txt", ("temp_c", "force_ua", "iramp_ua"), len(FIT_TEMPS) * len(FORCED_UA))
-    check_temps(mirror, [temp for temp in FIT_TEMPS for _ in FORCED_UA], "mirror.txt")
+            raise BenchError(f"{where}: the start-up device is on")
 
-    # the oscillator in IFORCE mode: 1 and 5 uA at the fit's and the check's temperatures, then 3 uA
-    # at the fit's
-    run = run_spice(folder, "deadtime", compose(BENCH / "deadtime.sp", header, netlist))
-    temps = FIT_TEMPS + CHECK_TEMPS
-    expected = [(temp, force) for temp in temps for force in FORCED_UA] + [(temp, MIDDLE_UA) for temp in FIT_TEMPS]
+    # the oscillator in IFORCE mode: the fit's grid, the checks, and normal mode's bias current at
+    # every supply
+    biases = bias_currents(current, fit_mirror(mirror))
+    run = run_spice(folder, "deadtime", compose(BENCH / "deadtime.sp", header, netlist,
+                                                params={BIAS_PARAMS[temp]: biases[temp] for temp in FIT_TEMPS}))
+    expected, (grid_count, check_count, _) = expected_forced(corner_vdd, biases)
     forced = read_records(run / "deadtime.txt",
-                          ("temp_c", "force_ua", "pin_ua", "period_ns", "slope_v_per_us", "vref_v"), len(expected))
-    check_temps(forced, [temp for temp, _ in expected], "deadtime.txt")
-    if [round(r["force_ua"], 3) for r in forced] != [force for _, force in expected]:
-        raise BenchError("deadtime.txt: the forced currents are not the deck's 1, 5 and 3 uA")
-    fit_runs = [r for r in forced if r["temp_c"] in FIT_TEMPS]
-    check_runs = [r for r in forced if r["temp_c"] in CHECK_TEMPS]
+                          ("temp_c", "force_ua", "vdd_v", "pin_ua", "period_ns", "slope_v_per_us", "vref_v"),
+                          len(expected))
+    check_runs_match(forced, expected, ("temp_c", "force_ua", "vdd_v"), "deadtime.txt")
+    fit_runs = forced[:grid_count]
+    checks = forced[grid_count:grid_count + check_count]
+    check_runs = [r for r in checks if r["force_ua"] in CHECK_UA]
+    off_grid_runs = [r for r in checks if r["force_ua"] in OFF_GRID_UA]
+    supply_runs = forced[grid_count + check_count:]
 
     # Allan deviation at the full and short window from the noise bench's own deck
     run = run_spice(folder, "noise", compose(ROOT / "benches" / "noise.sp", header, netlist))
@@ -623,31 +907,33 @@ def bench():
         raise BenchError(f"allan.py gives {sigma_long:g} and {sigma_check:g} at one tau")
     white, flicker = noise_levels(sigma_short, sigma_long)
 
-    # whole transistor oscillator in normal mode, and at 27 C at both ends of the supply
-    run = run_spice(folder, "osc", compose(BENCH / "osc.sp", header, netlist))
-    osc = read_records(run / "osc.txt", ("temp_c", "vdd_v", "freq_mhz"), 5)
-    check_temps(osc, FIT_TEMPS + (27.0, 27.0), "osc.txt")
-    if [round(r["vdd_v"], 3) for r in osc] != [round(corner_vdd, 3)] * 3 + [SUPPLY_LOW_V, SUPPLY_HIGH_V]:
-        raise BenchError("osc.txt: the supplies are not the corner's, 1.62 and 1.98 V")
-    transistor = [record["freq_mhz"] * 1e6 for record in osc[:3]]
-    supply_low, supply_high = osc[3]["freq_mhz"] * 1e6, osc[4]["freq_mhz"] * 1e6
-    slope_supply = supply_slope(supply_low, supply_high, transistor[1])
-
     vref = float(np.mean([r["vref_v"] for r in fit_runs]))
-    params = fit_model(current, mirror, fit_runs, corner_vdd, slope_supply, white, flicker)
+    params, fit = fit_model(current, mirror, fit_runs, ops, supply_runs, corner_vdd, white, flicker)
+
+    # whole transistor oscillator in normal mode at the corner's supply and at both ends of the range
+    lengths = run_lengths(params, vref, corner_vdd)
+    run = run_spice(folder, "osc", compose(BENCH / "osc.sp", header, netlist,
+                                           params=dict(zip(("osc_stop_cold", "osc_stop_room", "osc_stop_hot"), lengths))))
+    expected = expected_osc(corner_vdd)
+    osc = read_records(run / "osc.txt", ("temp_c", "vdd_v", "freq_mhz"), len(expected))
+    check_runs_match(osc, expected, ("temp_c", "vdd_v"), "osc.txt")
+    measured = {(r["temp_c"], round(r["vdd_v"], 3)): r["freq_mhz"] * 1e6 for r in osc}
+    transistor = [measured[(temp, round(corner_vdd, 3))] for temp in FIT_TEMPS]
+    supply_points = [(temp, supply) for temp in FIT_TEMPS for supply in (SUPPLY_LOW_V, SUPPLY_HIGH_V)]
 
     # the model
     points = [(0, temp, corner_vdd, 0.0) for temp in FIT_TEMPS]
     points += [(0, corner_temp - 5, corner_vdd, 0.0), (0, corner_temp + 5, corner_vdd, 0.0)]
-    points += [(0, 27.0, SUPPLY_LOW_V, 0.0), (0, 27.0, SUPPLY_HIGH_V, 0.0)]
-    points += [(1, r["temp_c"], corner_vdd, r["pin_ua"] * 1e-6) for r in check_runs]
+    points += [(0, temp, supply, 0.0) for temp, supply in supply_points]
+    points += [(1, r["temp_c"], corner_vdd, r["pin_ua"] * 1e-6) for r in check_runs + off_grid_runs]
     out = run_model(folder, params, corner_temp, vref, seed, points)
+    supply_cases = run_supply_cases(folder, params)
     freqs = [hz for *_, hz in out["freqs"]]
     model = freqs[0:3]
     low, high = freqs[3:5]
-    model_supply = freqs[5:7]
-    model_forced = freqs[7:]
-    forced_transistor = [1e9 / r["period_ns"] for r in check_runs]
+    model_supply = dict(zip(supply_points, freqs[5:5 + len(supply_points)]))
+    model_forced = freqs[5 + len(supply_points):]
+    model_checks = list(zip(check_runs + off_grid_runs, model_forced))
 
     local_slope = allan.fractional_slope(low, high, corner_temp - 5, corner_temp + 5)
     slope_model = chord_slope(*model)
@@ -658,31 +944,52 @@ def bench():
     ramp_expected = ramp_integral(out["ramp_steps"], start_ns, end_ns)
     allan_short = allan_from_phase(out["allan_short"], out["allan_rate"], SHORT_WINDOW_S)
     allan_long = allan_from_phase(out["allan_long"], out["allan_rate"], WINDOW_S)
+    supply_pairs = [(model_supply[point], measured[(point[0], round(point[1], 3))]) for point in supply_points]
+    residuals = [value for temp in FIT_TEMPS for value in fit["residuals"][temp]]
 
     printed = [
         ("f27_error_pct", relative_error_pct(model[1], transistor[1])),
         ("noise_c_rms", conversion_noise_c(out["counts"], out["allan_rate"], local_slope)),
         ("slope_error_pct", relative_error_pct(slope_model, slope_transistor)),
         ("normal_error_pct", worst_error_pct(list(zip(model, transistor)))),
-        ("forced_error_pct", worst_error_pct(list(zip(model_forced, forced_transistor)))),
+        ("forced_error_pct", worst_error_pct([(hz, 1e9 / r["period_ns"]) for r, hz in model_checks
+                                              if r in check_runs])),
+        ("offgrid_error_pct", worst_error_pct([(hz, 1e9 / r["period_ns"]) for r, hz in model_checks
+                                               if r in off_grid_runs])),
+        ("supply_error_pct", worst_error_pct(supply_pairs)),
+        ("deadtime_residual_pct", 100 * max(abs(value) for value in residuals)),
         ("ramp_error_counts", abs(ramp_count - ramp_expected)),
+        ("vdd_check_failures", supply_cases["failures"]),
+        ("vdd_low_edges", supply_cases["low_edges"]),
+        ("vdd_low_missed_err", supply_cases["missed_err"]),
+        ("vdd_errors", supply_cases["errors"]),
+        ("vdd_power_up_errors", supply_cases["power_up_errors"]),
         ("allan_error_pct", worst_error_pct([(allan_short, sigma_short), (allan_long, sigma_long)])),
         ("f27_model_mhz", model[1] / 1e6),
         ("f27_transistor_mhz", transistor[1] / 1e6),
         ("f_low_error_pct", relative_error_pct(model[0], transistor[0])),
         ("f_high_error_pct", relative_error_pct(model[2], transistor[2])),
     ]
-    for record, hz in zip(check_runs, model_forced):
-        printed.append((f"forced_{record['force_ua']:.0f}ua_{record['temp_c']:.0f}c_error_pct",
+    for record, hz in model_checks:
+        printed.append((f"forced_{current_label(record['force_ua'])}ua_{record['temp_c']:.0f}c_error_pct",
                         relative_error_pct(hz, 1e9 / record["period_ns"])))
+    for (temp, supply), (hz, reference) in zip(supply_points, supply_pairs):
+        side = "low" if supply == SUPPLY_LOW_V else "high"
+        printed.append((f"supply_{side}_{temperature_label(temp)}_error_pct", relative_error_pct(hz, reference)))
+    slope_errors = []
+    for temp in FIT_TEMPS:
+        nominal = measured[(temp, round(corner_vdd, 3))]
+        slope = supply_slope(measured[(temp, SUPPLY_LOW_V)], measured[(temp, SUPPLY_HIGH_V)], nominal)
+        slope_of_model = supply_slope(model_supply[(temp, SUPPLY_LOW_V)], model_supply[(temp, SUPPLY_HIGH_V)],
+                                      model[FIT_TEMPS.index(temp)])
+        printed.append((f"supply_slope_{temperature_label(temp)}_pct_per_v", 100 * slope))
+        slope_errors.append(100 * abs(slope_of_model - slope))
+    printed.append(("supply_slope_error_pct_per_v", max(slope_errors)))
     printed += [
         ("slope_model_pct_per_c", 100 * slope_model),
         ("slope_transistor_pct_per_c", 100 * slope_transistor),
         ("trimmed_27_model_c", trimmed_temperature(*model, curvature)),
         ("trimmed_27_transistor_c", trimmed_temperature(*transistor, curvature)),
-        ("supply_slope_pct_per_v", 100 * slope_supply),
-        ("supply_low_error_pct", relative_error_pct(model_supply[0], supply_low)),
-        ("supply_high_error_pct", relative_error_pct(model_supply[1], supply_high)),
         ("ramp_count", ramp_count),
         ("ramp_integral", ramp_expected),
         ("sigma_y", sigma_long),
@@ -696,9 +1003,13 @@ def bench():
         ("current_27_ua", params["CURRENT_27"] * 1e6),
         ("mirror_gain", params["MIRROR_GAIN"]),
         ("ramp_capacitance_pf", params["RAMP_CAPACITANCE"] * 1e12),
-        ("dead_charge_27_fc", params["DEAD_CHARGE_27"] * 1e15),
-        ("dead_time_27_ns", params["DEAD_TIME_27"] * 1e9),
-        ("dead_delay_27_ns", params["DEAD_DELAY_27"] * 1e9),
+    ]
+    for temp in FIT_TEMPS:
+        charge, fixed, delay, fall = fit["terms"][temp]
+        label = temperature_label(temp)
+        printed += [(f"dead_charge_{label}_fc", charge * 1e15), (f"dead_time_{label}_ns", fixed * 1e9),
+                    (f"dead_delay_{label}_ns", delay * 1e9), (f"dead_fall_{label}_ns", fall * 1e9)]
+    printed += [
         ("dead_share_27_pct", 100 * (1 - model[1] * params["RAMP_CAPACITANCE"] * vref / params["CURRENT_27"])),
         ("white_noise_s", params["WHITE_NOISE"]),
         ("flicker_noise", params["FLICKER_NOISE"]),
@@ -715,8 +1026,8 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     print("* model: parameters from block runs at this corner; noise from .noise, an estimate")
-    print("* model: normal mode and the IFORCE runs at 0 and 65 C are checks that the fit does not use;"
-          " the ramp check runs with noise off")
+    print("* model: normal mode at every supply and the IFORCE runs at 0 and 65 C are checks that the fit"
+          " does not use; the ramp check runs with noise off")
     for name, value in printed:
         print(f"{name} = {value:.6g}")
     return 0

@@ -5,30 +5,7 @@
 // degree from -40 to 85 C
 module tb_records;
 
-  parameter real CURRENT_27 = 2.5e-6;
-  parameter real CURRENT_LINEAR = 4.0e-3;
-  parameter real CURRENT_QUADRATIC = 0.0;
-  parameter real CURRENT_CUBIC = 0.0;
-  parameter real MIRROR_GAIN = 1.0;
-  parameter real MIRROR_GAIN_LINEAR = 0.0;
-  parameter real MIRROR_GAIN_QUADRATIC = 0.0;
-  parameter real MIRROR_OFFSET = 0.0;
-  parameter real MIRROR_OFFSET_LINEAR = 0.0;
-  parameter real MIRROR_OFFSET_QUADRATIC = 0.0;
-  parameter real RAMP_CAPACITANCE = 2.0e-12;
-  parameter real DEAD_CHARGE_27 = 5.0e-14;
-  parameter real DEAD_CHARGE_LINEAR = 0.0;
-  parameter real DEAD_CHARGE_QUADRATIC = 0.0;
-  parameter real DEAD_TIME_27 = 0.0;
-  parameter real DEAD_TIME_LINEAR = 0.0;
-  parameter real DEAD_TIME_QUADRATIC = 0.0;
-  parameter real DEAD_DELAY_27 = 25.0e-9;
-  parameter real DEAD_DELAY_LINEAR = 0.0;
-  parameter real DEAD_DELAY_QUADRATIC = 0.0;
   parameter real SUPPLY_NOMINAL = 1.8;
-  parameter real SUPPLY_SLOPE = 0.0;
-  parameter real WHITE_NOISE = 1.0e-12;
-  parameter real FLICKER_NOISE = 2.0e-5;
   parameter real VREF_V = 0.6;
   parameter bit SWEEP = 1'b0;
   parameter real HOLD_TEMP_C = 27.0;
@@ -46,20 +23,7 @@ module tb_records;
   logic [15:0] count;
   logic done, err, osc_unused;
 
-  thermo_model #(
-      .CURRENT_27(CURRENT_27), .CURRENT_LINEAR(CURRENT_LINEAR), .CURRENT_QUADRATIC(CURRENT_QUADRATIC),
-      .CURRENT_CUBIC(CURRENT_CUBIC), .MIRROR_GAIN(MIRROR_GAIN),
-      .MIRROR_GAIN_LINEAR(MIRROR_GAIN_LINEAR), .MIRROR_GAIN_QUADRATIC(MIRROR_GAIN_QUADRATIC),
-      .MIRROR_OFFSET(MIRROR_OFFSET), .MIRROR_OFFSET_LINEAR(MIRROR_OFFSET_LINEAR),
-      .MIRROR_OFFSET_QUADRATIC(MIRROR_OFFSET_QUADRATIC),
-      .RAMP_CAPACITANCE(RAMP_CAPACITANCE), .DEAD_CHARGE_27(DEAD_CHARGE_27),
-      .DEAD_CHARGE_LINEAR(DEAD_CHARGE_LINEAR), .DEAD_CHARGE_QUADRATIC(DEAD_CHARGE_QUADRATIC),
-      .DEAD_TIME_27(DEAD_TIME_27), .DEAD_TIME_LINEAR(DEAD_TIME_LINEAR),
-      .DEAD_TIME_QUADRATIC(DEAD_TIME_QUADRATIC), .DEAD_DELAY_27(DEAD_DELAY_27),
-      .DEAD_DELAY_LINEAR(DEAD_DELAY_LINEAR), .DEAD_DELAY_QUADRATIC(DEAD_DELAY_QUADRATIC),
-      .SUPPLY_NOMINAL(SUPPLY_NOMINAL), .SUPPLY_SLOPE(SUPPLY_SLOPE),
-      .WHITE_NOISE(WHITE_NOISE), .FLICKER_NOISE(FLICKER_NOISE), .SEED(SEED)
-  ) sensor (
+  thermo_model #(.SEED(SEED)) sensor (
       .TEMP_C(temp_c), .VDD_V(SUPPLY_NOMINAL), .VREF_V(VREF_V), .IFORCE_A(0.0), .CLK(CLK), .RST_N(RST_N),
       .START(start), .TEST_SHORT(1'b0), .TEST_OSC(1'b0), .TEST_IFORCE(1'b0),
       .COUNT(count), .DONE(done), .ERR(err), .OSC_OUT(osc_unused)
