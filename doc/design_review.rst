@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the final design: the drawn core extracted, with the ring (output buffer, IFORCE switch and decoupling) as a schematic, unless a figure says schematic. ``run`` is the whole ``signoff run signoff/thermo.toml`` (or ``signoff/core.toml``, where it says so) of one ``.ci/run`` on a clean clone of commit 285690e, with the core as drawn the second time (Fourth round). Runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml`` in the same way, all on 2026-12-23; a figure from the first drawing of the core says so. The corners are tt, ss, ff, fs and ss_rc_low, the last two added after crossing runs (Crossings of the corners, and H14 in the Fourth round).
+The plan was reviewed before any design work by reading the specification and the architecture, working concrete cases by hand and against the kit's model files. No simulator was run for the review itself. Each finding below was fixed in the plan, and the table names the bench or run that now covers it, with the figure that run gave on the final design: the drawn core extracted, with the ring (output buffer, IFORCE switch and decoupling) as a schematic, unless a figure says schematic. ``run`` is the whole ``signoff run signoff/thermo.toml`` (or ``signoff/core.toml``, where it says so) of one ``.ci/run`` on a clean clone of commit 285690e, with the core as drawn the second time (Fourth round). Runs named ``sim B C`` are ``signoff sim signoff/thermo.toml B --corner C --samples 0`` and runs named ``review B C`` use ``benches/review/review.toml`` in the same way, all on 2026-12-23; a figure from the first drawing of the core says so. The corners are tt, ss, ff, fs and ss_rc_low, the last two added after crossing runs (Crossings of the corners, and H14 in the Fourth round). From the sixth round on, fs_rc_low (fs, 1.98 V, low R and C) takes the place of fs, and the sixth round's runs name their own commits.
 
 First review
 ------------
@@ -682,7 +682,7 @@ The attempts on the circuit are in Design failures, each with its figures: nine 
 The grid (H15)
 ~~~~~~~~~~~~~~
 
-``make crossings`` runs the tempco bench on the extracted core at 20 crossings, five processes at 1.62 and 1.98 V with low or high R and C, each at the seven temperatures of the bench, with the committed curvature c = 8.15944e-5. The table is the one that benches/review/grid.py prints (grid, commit 231b55c).
+``make crossings`` runs the tempco bench on the extracted core at 20 crossings, five processes at 1.62 and 1.98 V with low or high R and C, each at the seven temperatures of the bench, with the committed curvature c = 7.71446e-5. The table is the one that benches/review/grid.py prints (grid, commit e20c181, with the layout repairs of H21). The same grid on the drawing of commit a2cdf97, with c = 8.15944e-5 (grid, commit 231b55c), gave the same table within 0.03 C and 0.01 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -694,132 +694,132 @@ The grid (H15)
      - Dead share at 85 C, %
      - f27, MHz
    * - tt, 1.62 V, low
-     - -0.43
+     - -0.41
      - +0.20
      - 5.46
      - 5.55
-     - 2.8322
+     - 2.8312
    * - tt, 1.62 V, high
-     - +0.56
+     - +0.58
      - +0.88
-     - 4.14
+     - 4.15
      - 4.21
-     - 1.3222
+     - 1.3218
    * - tt, 1.98 V, low
-     - -0.85
+     - -0.84
      - -0.54
-     - 5.27
+     - 5.26
      - 5.47
-     - 2.8382
+     - 2.8373
    * - tt, 1.98 V, high
-     - +0.54
-     - +0.86
+     - +0.55
+     - +0.85
      - 3.99
      - 4.15
-     - 1.3240
+     - 1.3236
    * - ss, 1.62 V, low
-     - +0.25
+     - +0.26
      - +0.47
      - 5.93
      - 6.30
-     - 2.8956
+     - 2.8946
    * - ss, 1.62 V, high
-     - +0.74
+     - +0.76
      - +1.06
      - 4.52
      - 4.73
-     - 1.3488
+     - 1.3484
    * - ss, 1.98 V, low
-     - -0.65
+     - -0.64
      - -0.38
-     - 5.68
+     - 5.67
      - 6.12
-     - 2.9046
+     - 2.9037
    * - ss, 1.98 V, high
-     - +0.73
-     - +1.04
-     - 4.32
+     - +0.75
+     - +1.05
+     - 4.31
      - 4.64
-     - 1.3512
+     - 1.3509
    * - ff, 1.62 V, low
-     - -0.88
+     - -0.86
      - -0.57
      - 4.97
      - 4.80
-     - 2.7709
+     - 2.7700
    * - ff, 1.62 V, high
-     - -0.08
+     - -0.06
      - +0.32
      - 3.77
      - 3.66
-     - 1.2964
+     - 1.2960
    * - ff, 1.98 V, low
-     - -1.41
-     - -1.09
+     - -1.40
+     - -1.10
      - 4.83
-     - 4.78
-     - 2.7753
+     - 4.77
+     - 2.7743
    * - ff, 1.98 V, high
-     - -0.08
+     - -0.07
      - +0.33
-     - 3.65
+     - 3.66
      - 3.63
-     - 1.2978
+     - 1.2974
    * - sf, 1.62 V, low
-     - -0.21
+     - -0.20
      - +0.40
-     - 5.20
+     - 5.21
      - 5.89
-     - 2.8365
+     - 2.8356
    * - sf, 1.62 V, high
-     - +0.91
+     - +0.92
      - +1.22
      - 3.91
      - 4.37
-     - 1.3245
+     - 1.3242
    * - sf, 1.98 V, low
-     - -0.39
+     - -0.38
      - -0.13
-     - 4.97
+     - 4.96
      - 5.77
-     - 2.8429
+     - 2.8420
    * - sf, 1.98 V, high
-     - +0.87
-     - +1.19
+     - +0.90
+     - +1.20
      - 3.73
-     - 4.29
-     - 1.3266
+     - 4.30
+     - 1.3263
    * - fs, 1.62 V, low
-     - -1.29
+     - -1.27
      - -0.99
      - 5.34
      - 4.83
-     - 2.8364
+     - 2.8354
    * - fs, 1.62 V, high
-     - -0.49
+     - -0.47
      - -0.17
      - 4.13
-     - 3.96
-     - 1.3219
+     - 3.95
+     - 1.3215
    * - fs, 1.98 V, low
-     - -2.26
-     - -1.94
-     - 5.17
+     - -2.25
+     - -1.95
+     - 5.16
      - 4.85
-     - 2.8438
+     - 2.8428
    * - fs, 1.98 V, high
-     - -0.42
-     - -0.11
+     - -0.40
+     - -0.10
      - 3.99
-     - 4.00
-     - 1.3234
+     - 3.99
+     - 1.3230
 
-19 of the 20 crossings are within 2.0 C. fs at 1.98 V with low R and C gives -2.26 C and stays over the limit. The supply row ran over the ten crossings of process and passives (supply grid, commit 231b55c; the bench sweeps the supply itself). It is largest with low R and C at ss (0.862 %/V), then fs (0.720), sf (0.624), tt (0.595) and ff (0.435), and with high R and C it lies between 0.290 and 0.510 %/V. CI therefore keeps ss_rc_low for the supply row, and fs_rc_low (fs, 1.98 V, low R and C, 85 C) replaces fs for the residual. The row residual_fs is aimed at fs_rc_low at both ends of the supply, where the grid gives -1.29 C at 1.62 V and -2.26 C at 1.98 V. The residual and residual_fs rows are pending at that corner.
+19 of the 20 crossings are within 2.0 C. fs at 1.98 V with low R and C gives -2.25 C and stays over the limit. The supply row ran over the ten crossings of process and passives (supply grid, commit e20c181; the bench sweeps the supply itself). It is largest with low R and C at ss (0.864 %/V), then fs (0.722), sf (0.622), tt (0.592) and ff (0.433), and with high R and C it lies between 0.278 and 0.510 %/V. CI therefore keeps ss_rc_low for the supply row, and fs_rc_low (fs, 1.98 V, low R and C, 85 C) replaces fs for the residual. The row residual_fs is aimed at fs_rc_low at both ends of the supply, where the grid gives -1.27 C at 1.62 V and -2.25 C at 1.98 V. The residual and residual_fs rows are pending at that corner.
 
 The stretch residual of 1.0 C is missed at ff (1.42 C in the CI run of 285690e) and at fs_rc_low, and met at tt, ss and ss_rc_low. Each circuit attempt above was also an attempt at the stretch at every named corner, judged by the bow that it left at the worst crossings, and none of them was built. The stretch needs the bow to stop moving with the crossing, which the bias's headroom prevents today.
 
-Comparator share (Q3)
-~~~~~~~~~~~~~~~~~~~~~
+Comparator share (Q3 of the seventh round)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 benches/review/comparator_share.py takes f27 of one mismatch sample as built, then swaps the comparator's two input devices and the two sides of its mirror load in a copy of the extracted netlist, so that each device of the first stage sits in its partner's place with its own mismatch draw, and the stage's offset changes sign. Over the 20 fixed-seed samples at tt (``signoff sim benches/review/review.toml comparator_share --corner tt --samples 20``, commit b356aaf, on the extracted core of commit a2cdf97), f27 as built has a mean of 1.8677 MHz and a sigma of 2.325 % (1.777 to 1.954 MHz), and swapped a sigma of 2.228 %. Half the difference of the two, the comparator's part, has a sigma of 0.957 %, 17 % of the variance, and the rest 2.072 %.
 
@@ -841,22 +841,22 @@ Findings
      - serious
      - The residual reaches -2.21 C at fs transistors, 1.98 V, low R and C, on the extracted core, and before the curvature term the bow moves from -1.89 to +1.24 C over the crossings against +0.31 C at tt.
      - Attribution first, then the circuit. The bow is mostly the bias's (attribution above). The mends of the bias that were found cost the supply row or do not fit the core, so none is built. CI's own corners are now the grid's worst: fs_rc_low for the residual and ss_rc_low for the supply row.
-     - Open (signoff/pending). Attribution, grid and supply grid above. Grid: 19 of 20 crossings within 2.0 C, -2.26 C at fs, 1.98 V, low R and C.
+     - Open (signoff/pending). Attribution, grid and supply grid above. Grid: 19 of 20 crossings within 2.0 C, -2.25 C at fs, 1.98 V, low R and C.
    * - H16
      - minor
-     - The model's VDD_V has no floor and no check.
-     - See the model's rows below.
-     - MODEL_H16
+     - The model's VDD_V has no floor and no check: unconnected it reads 0 V in Icarus, and at 0 V the oscillator still runs.
+     - Below 1.62 V, and with VDD_V unconnected, the model gives no edges, so the counter ends with ERR and COUNT 0. Out of range is an error once for each excursion while RST_N is high, so a chip's power-up ramp under reset stays quiet. Above 1.98 V it runs on its supply law.
+     - benches/model/tb_supply.sv on each corner's own fitted set: a 0 to 1.6 V ramp under reset, 1.8, 1.5, 0 and 2.1 V out of reset, reset released at 0 V, a drop to 1.5 V inside a window, and a second instance with VDD_V unconnected. Row model_vdd_range: 0 failed checks, no edges and ERR below the floor, the five expected errors in order and none under the power-up ramp, at tt, ss, ff, fs and ss_rc_low (sim model C, commit 5712ea0 on the drawing of a2cdf97), and at the CI corners in the run.
    * - H17
      - minor
-     - The model's supply slope is taken at 27 C only.
-     - See the model's rows below.
-     - MODEL_H17
+     - The model's supply slope is taken at 27 C and used at every temperature.
+     - The supply acts on the ramp current, the mirror's copy and the dead time, each as 1 + a dV + b dV^2 with a and b fitted at -40, 27 and 85 C. The dead time's part comes from forced runs at normal mode's bias current at 1.62, 1.8 and 1.98 V.
+     - Rows model_supply (normal mode at 1.62 and 1.98 V at -40, 27 and 85 C against the whole transistor oscillator, at most 0.1 %) and model_supply_slope (at most 0.1 %/V). Worst of six points 0.020, 0.012, 0.014, 0.011 and 0.004 %, slope error 0.017, 0.030, 0.007, 0.017 and 0.005 %/V at tt, ss, ff, fs and ss_rc_low (sim model C, commit 5712ea0). The transistors' own slope spans 0.39 to 1.93 %/V over those corners and temperatures. The fit never sees the whole oscillator at the two supplies.
    * - H18
      - minor
      - The dead-time law's three terms are solved exactly from three forced currents, and t0 comes out negative.
-     - See the model's rows below.
-     - MODEL_H18
+     - Least squares over 1, 2, 3, 4 and 5 uA with every term at least zero. With t0 held at zero the three terms left 0.053 % at tt and 0.165 % at fs, because at fs and 85 C the dead time falls faster than 1/I above 4 uA, so the law has a fourth term, -t_fall I / 1 uA (Design failures, Dead-time law held at zero).
+     - Rows model_deadtime_fit (largest period error of the fit, at most 0.03 %) and model_offgrid (1.5 and 2.5 uA forced at 0 and 65 C, off the fit's grid, at most 0.1 %). Fit residual 0.0012, 0.0039, 0.0078, 0.0080 and 0.0033 %, off-grid error 0.006, 0.003, 0.021, 0.058 and 0.007 % at tt, ss, ff, fs and ss_rc_low (sim model C, commit 5712ea0).
    * - H19
      - minor
      - tempco and osc ran at the default reltol, where one frequency carries 0.03 to 0.05 % of solver error.
@@ -870,5 +870,10 @@ Findings
    * - H21
      - minor
      - Layout: vn couples 0.517 fF to RAMP, two ring sides have no metal, the VREF shield sits on the oscillator's VSS, the oscillator's VDD runs along the PMOS row's source rail, the comparator's input fingers sit at unequal side distances, and the resistor comment is wrong.
-     - H21_FIX
-     - H21_RUN
+     - vn's stubs go up to the channel above the cascodes and reach the bias nfets by a riser beside the bias pfets, and vn is in the quiet list with its own row. Every ring side carries metal 1 with contacts, and the wires that cross a side do so on metal 2. The VREF shield is tied to the p-ring's VSS by its own riser. The oscillator's VDD comes from the pin on its own metal 2 feed. The resistor's comment is mended. The comparator's input fingers keep their side distances: in one A B B A row A is always outside, and equal distances need the pair drawn two by two, which is left open (signoff/pending).
+     - ``signoff run signoff/core.toml`` on commit d1c3a59: SIGNOFF PASS, box unchanged at 148.2 by 79.4 um, layout.vn_ff 0.054 fF (was 0.517), vbpc_ff 0.098, vbp_ff 0.003, vref_ff 0.322 and vbp2_ff 0.404 fF. Side distances 7.5 and 13.1 um to the nearest side edge for A and B.
+   * - Q3
+     - serious
+     - The chopped mode's need for the comparator's input swap rested on an estimate of the comparator's share, and the swap's switches would load D1 and D2 where dead_share has little margin.
+     - The comparator's share is measured (section above): 0.957 % of a sigma of 2.325 %. By that figure the rotation alone should halve the spread, so the swap is not built into the comparator now, and the chopped mode's three-phase attribution decides it again.
+     - review comparator_share tt, 20 samples (commit b356aaf, extracted core of a2cdf97).

@@ -83,35 +83,39 @@ where c is one curvature coefficient taken from the typical corner and built int
 
 ## Electrical characteristics
 
-Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C), fs (1.62 V, 85 C) and ss transistors with low R and C (1.62 V, -40 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of commit 285690e on 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
+Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maximum are taken over the corners tt (1.8 V, 27 C), ss with high R and C (1.62 V, -40 C), ff with low R and C (1.98 V, 85 C), fs transistors with low R and C (1.98 V, 85 C) and ss transistors with low R and C (1.62 V, -40 C); rows at 27 C set that temperature at each corner's process and supply. "Extracted" means the drawn core as Magic extracts it, with the ring around it (output buffer, IFORCE switch, decoupling) as a schematic. Unless a row says otherwise, its run is the CI run of commit 3361762 on 2026-12-23 (`signoff run signoff/thermo.toml` and `signoff run signoff/core.toml`), and the same figures are in the README.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Oscillator frequency before trim | 27 C | 1.350 | 1.868 | 2.898 | MHz | extracted |
-| Oscillator frequency, mismatch | 27 C, tt, 20 fixed-seed samples | 1.780 | | 1.919 | MHz | extracted |
-| Chord slope | -40 to 85 C | 0.354 | 0.374 | 0.405 | %/C | extracted |
-| Counts per C | full window, at the corner's temperature | 20.0 | 28.6 | 48.5 | counts/C | extracted |
-| Residual error after trim | seven temperatures, two-point trim and curvature | | 0.08 | 1.42 | C | extracted |
-| Supply sensitivity | 1.62 to 1.98 V, 27 C | 0.38 | 0.43 | 0.86 | %/V | extracted |
+| Oscillator frequency before trim | 27 C | 1.348 | 1.867 | 2.895 | MHz | extracted |
+| Oscillator frequency, mismatch | 27 C, tt, 20 fixed-seed samples | 1.773 | | 1.909 | MHz | extracted |
+| Chord slope | -40 to 85 C | 0.354 | 0.374 | 0.418 | %/C | extracted |
+| Counts per C | full window, at the corner's temperature | 20.0 | 28.6 | 52.0 | counts/C | extracted |
+| Residual error after trim | seven temperatures, two-point trim and curvature | | 0.06 | 2.25 | C | extracted, 2.25 C at fs with low R and C (see below) |
+| Supply sensitivity | 1.62 to 1.98 V, 27 C | 0.43 | 0.43 | 0.86 | %/V | extracted |
 | Analog noise, one conversion | tt and ss, estimate from .noise | 0.0102 | 0.0120 | | C rms | schematic blocks |
-| Noise with quantization, one conversion | rms of 200 conversions about the noiseless count | 0.0218 | 0.0321 | 0.0378 | C rms | model |
-| Two-sample noise with quantization | successive full-window conversions | 0.0120 | 0.0166 | 0.0224 | C rms | model |
-| Bias start-up | from zero, 1 us and 100 us supply ramps | | 10.3 | 11.3 | us | extracted |
-| First oscillator edge | same | | 7.5 | 8.6 | us | extracted |
+| Noise with quantization, one conversion | rms of 200 conversions about the noiseless count | 0.0215 | 0.0327 | 0.0327 | C rms | model |
+| Two-sample noise with quantization | successive full-window conversions | 0.0117 | 0.0157 | 0.0240 | C rms | model |
+| Bias start-up | from zero, 1 us and 100 us supply ramps | | 10.3 | 10.5 | us | extracted |
+| First oscillator edge | same | | 7.6 | 7.8 | us | extracted |
 | Supply current | normal mode, test pins low | | 20.1 | | uA | extracted, tt only |
 | Frequency with 1 uA forced | TEST_IFORCE high | 0.676 | 0.754 | 0.845 | MHz | extracted |
-| Frequency with 5 uA forced | TEST_IFORCE high | 3.293 | 3.656 | 4.099 | MHz | extracted |
-| Dead time | share of the period, 2.5 uA forced, 27 C | 4.46 | 4.80 | 5.77 | % | extracted |
-| Count error of the whole circuit | short window, against f at OSC_OUT | | 0.12 | 0.60 | counts | extracted, logic in d_cosim |
-| Model frequency against transistors | normal mode, -40, 27 and 85 C | | 0.015 | 0.016 | % | model and extracted |
-| Model against transistors, forced current | 1 and 5 uA, 0 and 65 C | | 0.009 | 0.090 | % | model and extracted |
+| Frequency with 5 uA forced | TEST_IFORCE high | 3.292 | 3.655 | 4.098 | MHz | extracted |
+| Dead time | share of the period, 2.5 uA forced, 27 C | 4.72 | 4.79 | 5.77 | % | extracted |
+| Dead time against supply | change from 1.62 to 1.98 V over its value at 1.8 V, 2.5 uA forced, 27 C | 5.42 | 6.99 | 9.70 | %/V | extracted |
+| Count error of the whole circuit | short window, against f at OSC_OUT | | 0.13 | 0.37 | counts | extracted, logic in d_cosim |
+| Model frequency against transistors | normal mode, -40, 27 and 85 C | | 0.014 | 0.014 | % | model and extracted |
+| Model against transistors, supply | normal mode at 1.62 and 1.98 V, -40, 27 and 85 C | | 0.016 | 0.016 | % | model and extracted |
+| Model against transistors, forced current | 1, 1.5, 2.5 and 5 uA, 0 and 65 C | | 0.010 | 0.075 | % | model and extracted |
 | Core area | drawn core, 148.2 by 79.4 um | | 11,768 | | um^2 | layout |
-| Logic setup slack | CLK 62.5 ns, OSC 200 ns with a 3 ns high time, 5% derate, slow and fast corners | 37.06 | | | ns | flow bench |
-| Logic hold slack | same | 0.194 | | | ns | flow bench |
-| Count path slack | against its 62.5 ns bound, same corners | 60.92 | | | ns | flow bench |
-| Logic size | thermo_digital through the stock flow, 207.5 by 207.5 um die | | 1,858 | | cells | flow bench |
+| Logic setup slack | CLK 62.5 ns, OSC 200 ns with a 3 ns high time, 5% derate, slow and fast corners | 39.29 | | | ns | flow bench |
+| Logic hold slack | same | 0.178 | | | ns | flow bench |
+| Count path slack | against its 62.5 ns bound, same corners | 60.83 | | | ns | flow bench |
+| Logic size | thermo_digital through the stock flow, 209.55 by 209.55 um die | | 1,881 | | cells | flow bench |
 
-Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.42 C).
+Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The dead time's change with the supply is over the budget of 5 %/V at every corner, and the supply sensitivity, which holds it, is met. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.40 C) and with fs transistors and low R and C (2.25 C).
+
+The residual row holds at every crossing of process, supply and passives but one. Over the 20 crossings of five processes, 1.62 and 1.98 V and low or high R and C (`make crossings`, commit e20c181), the residual lies between -2.25 and +0.92 C, and it exceeds the specification's 2.0 C only with fs transistors at 1.98 V and low R and C, where it reaches -2.25 C. There the bias current bends more with temperature than at the typical corner, whose curvature constant the logic holds. The supply sensitivity is largest with ss transistors and low R and C, 0.864 %/V (`make crossings-supply`).
 
 ![Frequency and residual against temperature](tempco.png)
 
@@ -137,7 +141,7 @@ These records were made by benches/model/records.py (seed 1), through `make mode
 
 ## Model for chip simulation
 
-model/thermo_model.sv has the macro's pins, with temperature, supply, VREF and the forced current as real inputs (TEMP_C, VDD_V, VREF_V, IFORCE_A, the current that the pin sinks). Its frequency is f = I_ramp / (C VREF + I_ramp t_dead), where the dead time t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP) follows the current at the bias diode node, the bias current in normal mode and IFORCE_A in IFORCE mode. The frequency moves with VDD_V by the corner's own supply slope, and outside 1.62 to 1.98 V the model prints a warning. The counter integrates the oscillator's phase through every change of its inputs inside a window, so a temperature ramp or a VREF step gives the count that the transistors would, and OSC_OUT pulses at the same phase. The noise is white frequency noise, whose variance falls as 1/window, plus a flicker shared by successive windows, so averaging conversions helps only as far as the flicker allows. The draws repeat for a given SEED. The typical set is the default, and model/thermo_model_corners.svh holds every corner's, for example `thermo_model #(`THERMO_MODEL_SS) sensor (...)` with `-I model`. The model runs in Icarus and has no testbench constructs. It does not model the start-up or the conversion block.
+model/thermo_model.sv has the macro's pins, with temperature, supply, VREF and the forced current as real inputs (TEMP_C, VDD_V, VREF_V, IFORCE_A, the current that the pin sinks). Its frequency is f = I_ramp / (C VREF + I_ramp t_dead), where the dead time t_dead = Q_dead / I_VBP + t0 + t_1uA sqrt(1 uA / I_VBP) - t_fall I_VBP / 1 uA follows the current at the bias diode node, the bias current in normal mode and IFORCE_A in IFORCE mode. The ramp current, the mirror's copy and the dead time each move with VDD_V by a law fitted at -40, 27 and 85 C. Below 1.62 V, and with VDD_V unconnected, the model gives no OSC edges, so a conversion ends with ERR, and a supply outside 1.62 to 1.98 V is reported as an error once per excursion while RST_N is high, so the power-up ramp under reset stays quiet. Above 1.98 V it keeps running on its supply law. The counter integrates the oscillator's phase through every change of its inputs inside a window, so a temperature ramp or a VREF step gives the count that the transistors would, and OSC_OUT pulses at the same phase. The noise is white frequency noise, whose variance falls as 1/window, plus a flicker shared by successive windows, so averaging conversions helps only as far as the flicker allows. The draws repeat for a given SEED. The typical set is the default, and model/thermo_model_corners.svh holds every corner's, for example `thermo_model #(`THERMO_MODEL_SS) sensor (...)` with `-I model`. The model runs in Icarus and has no testbench constructs. It does not model the start-up or the conversion block.
 
 In the model bench of the CI run above the model is within 0.016 % of the whole transistor oscillator in normal mode at -40, 27 and 85 C and within 0.090 % with 1 and 5 uA forced at 0 and 65 C, at every corner, and its Allan deviation at 16 us and 4.096 ms is within 2.0 % of the noise analysis's.
 

@@ -152,3 +152,7 @@ R6 of the first review round budgets the dead time's change with the supply at 5
 | the same gates three times as wide | 10.04 %/V | 5.77 %/V | 4.22 % |
 
 The timer's sources are not the cause, and wider gates trade their own delay for the load that they put on the stages before them, as the second drawing had already found with the one-shot's pull-ups. None comes near 5 %/V at ss_rc_low, and the one-shot has no room for wider gates in the drawn core. The row dead_supply of signoff/thermo.toml holds the budget, printed at every corner and pending with these three attempts. A dead time that scales as 1/I with nothing fixed in it (the reset hidden from the period by two ramp capacitors taking turns, in the section Accuracy over the crossings of the architecture) would remove it at its cause.
+
+## Dead-time law held at zero
+
+The sixth round asked for the dead-time law to be fitted by least squares over four or more forced currents with t0 at least zero. With the three terms Q_dead / I + t0 + t_1uA sqrt(1 uA / I) held at zero or above, the fit over 1 to 5 uA left 0.053 % at tt and 0.165 % at fs, and the row model_normal read 0.163 % at fs against its 0.1 % (`signoff sim signoff/thermo.toml model --corner fs --samples 0` on the work that became commit 5712ea0, before the fourth term). A sweep of ten forced currents at fs and 85 C showed the dead time falling faster than 1/I above 4 uA, which no sum of non-negative terms of that form can follow. The law has a fourth term, -t_fall I / 1 uA, also held at zero or above, and the fit residual is then at most 0.008 % at the five corners. The attribution bench suggests a cause that was not proven: at high current the reset is short against the switch's fixed discharge time, and the ramp starts from a higher level (Ramp left charged after the short resets).
