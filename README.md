@@ -78,7 +78,7 @@ Five planted faults are caught in that run. short_resistor_strips (the bias resi
 
 ![Frequency and residual over temperature](doc/tempco.png) ![Start-up at tt](doc/startup.png)
 
-The plots are made by `make plots` from fresh runs on the extracted core, and the datasheet shows the others.
+The plots are made by `make plots` from fresh runs on the extracted core, and the datasheet shows the others. The committed plots come from the runs of commit 285690e and were not redrawn for the run above, so they show fs rather than fs_rc_low.
 
 ## Accuracy over the crossings
 

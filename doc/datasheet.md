@@ -79,7 +79,7 @@ The tester converts once at -40 C and once at 85 C, in normal mode with the full
     T_LIN = -40 + (COUNT - TRIM_OFFSET) x TRIM_GAIN / 2^20
     TEMP = T_LIN + c (T_LIN + 40)(T_LIN - 85), in 1/128 C
 
-where c is one curvature coefficient taken from the typical corner and built into the logic (7.71446e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5726 and N2 = 9297, as the model gives at tt, make TRIM_GAIN = 36705, that is 0.0350 C per count.
+where c is one curvature coefficient taken from the typical corner and built into the logic (7.71446e-5 per C, written by `make curvature` and `make curvature-rtl`). The page Conversion and trim words gives the widths, rounding and saturation. For example, N1 = 5724 and N2 = 9294, as the model gives at tt, make TRIM_GAIN = 36715, that is 0.0350 C per count.
 
 ## Electrical characteristics
 
@@ -129,15 +129,17 @@ Full-window conversions and 1 C sweeps are too long for transistor benches, so t
 
 | Record | Corner | Mean error | Standard deviation | Largest error |
 |---|---|---|---|---|
-| 1000 full-window conversions at 27 C | tt | +0.018 C | 0.030 C | +0.102 C |
-| 1000 full-window conversions at 27 C | ss | +0.794 C | 0.038 C | +0.883 C |
-| one conversion at every degree, -40 to 85 C | tt | +0.009 C | 0.072 C | +0.148 C at 58 C |
-| one conversion at every degree, -40 to 85 C | ss | +0.525 C | 0.239 C | +0.859 C at 35 C |
-| one conversion at every degree, -40 to 85 C | ff | -0.936 C | 0.446 C | -1.461 C at 23 C |
+| 1000 full-window conversions at 27 C | tt | +0.056 C | 0.030 C | +0.141 C |
+| 1000 full-window conversions at 27 C | ss | +0.779 C | 0.036 C | +0.875 C |
+| one conversion at every degree, -40 to 85 C | tt | +0.038 C | 0.070 C | +0.188 C at 58 C |
+| one conversion at every degree, -40 to 85 C | ss | +0.506 C | 0.243 C | +0.813 C at 31 C |
+| one conversion at every degree, -40 to 85 C | ff | -0.913 C | 0.437 C | -1.430 C at 22 C |
 
-These records were made by benches/model/records.py (seed 1), through `make model-conversions` and `make model-sweep`, on the parameter sets that the model bench wrote in the CI run of commit 285690e, the same sets as in model/thermo_model_corners.svh. Every record is within the specification's 2.0 C. The spread at 27 C is the noise of one conversion with quantization and the 1/128 C LSB of TEMP, and the flicker now shared by successive conversions makes it wander slowly. The mean error at ss and ff is the residual of those corners, whose curvature differs from the typical corner's constant (the transistor residual is 0.86 C at ss and 1.42 C at ff), together with the noise of the two trim conversions.
+These records were made by benches/model/records.py (seed 1), with the same commands as `make model-conversions` and `make model-sweep`, on the parameter sets that the model bench wrote in the CI run of commit 3361762, the same sets as in model/thermo_model_corners.svh. Every record is within the specification's 2.0 C. The spread at 27 C is the noise of one conversion with quantization and the 1/128 C LSB of TEMP, and the flicker now shared by successive conversions makes it wander slowly. The mean error at ss and ff is the residual of those corners, whose curvature differs from the typical corner's constant (the transistor residual is 0.76 C at ss and 1.40 C at ff), together with the noise of the two trim conversions.
 
 ![Error after trim, one conversion a degree](sweep.png)
+
+The plots on this page were drawn by `make plots` from the runs of commit 285690e and were not redrawn for the run of 3361762. They show that run's corners, fs among them rather than fs_rc_low.
 
 ## Model for chip simulation
 
