@@ -61,7 +61,7 @@ The curvature constant c = 7.71446e-5 per C in benches/curvature.txt was written
 | flow_hold_margin, ns | at least 0.1 | 0.178 | | | | |
 | flow_count_path, ns against its 62.5 ns bound | at least 0 | 60.83 | | | | |
 
-dead_supply is R6's budget from the first review round. It is missed at every corner and stands in signoff/pending with its three recorded attempts (doc/attempts/), best figure 5.42 %/V at ff and 9.70 %/V at ss_rc_low.
+dead_supply is R6's budget from the first review round. It is missed at every corner and stands in signoff/pending with its three recorded attempts, whose records the row lists, best figure 5.42 %/V at ff and 9.70 %/V at ss_rc_low.
 
 The drawn core alone (`signoff run signoff/core.toml`, same run) ends SIGNOFF PASS:
 
