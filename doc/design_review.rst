@@ -677,7 +677,7 @@ The attribution bench holds RAMP at half of VREF and takes the ramp current of b
 
 Most of the moving bow is the bias's. At the worst crossing the ramp current alone bends by -1.55 C of the oscillator's -1.94 C, and against tt the current moves by -1.69 C and +0.70 C at the two ends, the dead time by -0.69 C and +0.19 C. The reset width times the current stays within 4 % over temperature at every crossing, so the timer follows 1/I. The delay times the current rises from -40 to 85 C by 19 % at tt and 20 % at sf, and by 1 to 5 % at fs, because the comparator's first stage works in its linear region. The rest swings by up to 1.8 ns, partly the charge that the reset leaves on RAMP. The current's own bow comes from the PMOS mirror's headroom: at fs with low R and C the ramp current reaches 4.4 uA at 85 C, and the wide side's cascode leaves saturation while its partner does not (Design failures, Bias bow at fs with low R).
 
-The attempts on the circuit are in Design failures, each with its figures: nine sizings of the cascodes and their gate bias and a standard-threshold mirror for the bias, a larger first stage and a doubled tail for the comparator, a larger reset switch for the ramp's start, and three for R6. Every mend of the bias's bow that was found moves the supply row over its limit or does not fit the core, and the comparator's and the switch's either broke another crossing or did not fit. None was built, so the circuit and the drawing are those of commit a2cdf97, and H15 stays open (signoff/pending).
+The attempts on the circuit are in Design failures, each with its figures: nine sizings of the cascodes and their gate bias and a standard-threshold mirror for the bias, a larger first stage and a doubled tail for the comparator, a larger reset switch for the ramp's start, and three for R6. Every mend of the bias's bow that was found moves the supply row over its limit or does not fit the core, and the comparator's and the switch's either broke another crossing or did not fit. None was built, so the circuit is that of commit a2cdf97, the drawing differs from it only by the repairs of H21, and H15 stays open (signoff/pending).
 
 The grid (H15)
 ~~~~~~~~~~~~~~
