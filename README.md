@@ -148,7 +148,7 @@ make proof    # whole circuit at tt with the counter in d_cosim: prints COUNT an
 make test     # unit tests, the counter's testbench, then signoff on signoff/core.toml and signoff/thermo.toml
 ```
 
-`make test` is what CI runs (.ci/run). The run above took 2,732 s (45.5 minutes) on 8 cores. It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/thermo.toml, whose open rows are in signoff/pending. The model bench, which now fits the dead time over five forced currents and the supply law at three temperatures, and the fault that reruns it at the end are the longest part. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt and the logic's constant from it, `make flow`, `make plots`, the model's `make model-runs`, `make model-params`, `make model-conversions` and `make model-sweep`, and the review runs that are too long or too special for CI: `make review`, `make crossings` (tempco at the 20 crossings of the grid, with its table, and `make crossings-table` to print it again), `make crossings-supply` (the supply row at the ten crossings of process and passives), `make crossings-blocks` and `make mismatch`, whose results are in the Design review. benches/review/review.toml also holds the attribution and comparator_share benches, run with `signoff sim benches/review/review.toml attribution --corner C --samples 0` and `... comparator_share --corner tt --samples 20`.
+`make test` is what CI runs (.ci/run). The run above took 2,732 s (45.5 minutes) on 8 cores. It ended SIGNOFF PASS for signoff/core.toml and SIGNOFF OPEN for signoff/thermo.toml, whose open rows are in signoff/pending. The model bench, which now fits the dead time over five forced currents and the supply law at three temperatures, and the fault that reruns it at the end are the longest part. A second run, on commit 4597ac7 with the attempts' records in place, took 2,629 s and gave the same verdicts, with dead_supply read as a missed row. Other targets are `make gds` and `make layout-picture` for the drawn core, `make curvature`, which writes benches/curvature.txt from the tempco bench at tt and the logic's constant from it, `make flow`, `make plots`, the model's `make model-runs`, `make model-params`, `make model-conversions` and `make model-sweep`, and the review runs that are too long or too special for CI: `make review`, `make crossings` (tempco at the 20 crossings of the grid, with its table, and `make crossings-table` to print it again), `make crossings-supply` (the supply row at the ten crossings of process and passives), `make crossings-blocks` and `make mismatch`, whose results are in the Design review. benches/review/review.toml also holds the attribution and comparator_share benches, run with `signoff sim benches/review/review.toml attribution --corner C --samples 0` and `... comparator_share --corner tt --samples 20`.
 
 ## Files
 
