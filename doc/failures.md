@@ -138,7 +138,7 @@ To cut the comparator's offset for the chopped mode and its delay's share, the i
 
 ## Comparator with twice the tail
 
-The comparator's delay times the ramp current rises with temperature, 25.1, 29.1 and 31.6 fC at -40, 27 and 85 C at tt, because the first stage works in its linear region, where the delay goes as the square root of the thermal voltage over the current. A tail of 24 units instead of 12 made that product 16.5, 18.2 and 17.0 fC and the dead time's share 2.41 % instead of 3.29 % at tt. At fs with low R and C and 85 C, RAMP then never reached VREF: XN3 mirrors twice the current against the same six load units, so the second stage switched before the crossing. Keeping the stage's ratios needs 12 load units too, and the two changes add about 8 uA to the supply current of 20.1 uA, against the limit of 28 uA. The tail stays at 12 units.
+On the schematic with the cascodes of W 48, the comparator's delay to its output times the ramp current rises with temperature, 25.1, 29.1 and 31.6 fC at -40, 27 and 85 C at tt, because the first stage works in its linear region, where the delay goes as the square root of the thermal voltage over the current. A tail of 24 units instead of 12 made that product 16.5, 18.2 and 17.0 fC and the dead time's share 2.41 % instead of 3.29 % at tt. At fs with low R and C and 85 C, RAMP then never reached VREF: XN3 mirrors twice the current against the same six load units, so the second stage switched before the crossing. Keeping the stage's ratios needs 12 load units too, and the two changes add about 8 uA to the supply current of 20.1 uA, against the limit of 28 uA. The tail stays at 12 units.
 
 ## Dead time moving with the supply
 
