@@ -877,3 +877,8 @@ Findings
      - The chopped mode's need for the comparator's input swap rested on an estimate of the comparator's share, and the swap's switches would load D1 and D2 where dead_share has little margin.
      - The comparator's share is measured (section above): 0.957 % of a sigma of 2.325 %. By that figure the rotation alone should halve the spread, so the swap is not built into the comparator now, and the chopped mode's three-phase attribution decides it again.
      - review comparator_share tt, 20 samples (commit b356aaf, extracted core of a2cdf97).
+   * - H22
+     - minor
+     - Datasheet and README called the settled oscillator the first edge, and omitted the residual's trim supply and the noise row's two-sample form.
+     - Rows and the tester's paragraphs now state each.
+     - Documents only, nothing run.

@@ -25,13 +25,13 @@ The figures below come from one `.ci/run` on a clean clone of the project at com
 | f27, MHz at 27 C | 1.0 to 4.0 | 1.867 | 1.348 | 2.774 | 2.843 | 2.895 | extracted core | met |
 | f27_mismatch, 20 fixed-seed samples at tt, MHz | 1.0 to 4.0 | 1.773 to 1.909 | | | | | extracted core | met |
 | slope, %/C | at least 0.20 | 0.374 | 0.354 | 0.405 | 0.418 | 0.401 | extracted core | met |
-| residual, C | within 2.0 (stretch 1.0) | 0.06 | 0.76 | 1.40 | 2.25 | 0.26 | extracted core | missed at fs_rc_low (pending); stretch missed at ff and fs_rc_low |
-| residual_fs, C, at 1.62 / 1.98 V (own row) | within 2.0 | | | | 1.27 / 2.25 | | extracted core | missed at 1.98 V (pending) |
+| residual, C, trimmed and read at the same supply | within 2.0 (stretch 1.0) | 0.06 | 0.76 | 1.40 | 2.25 | 0.26 | extracted core | missed at fs_rc_low (pending); stretch missed at ff and fs_rc_low |
+| residual_fs, C, at 1.62 / 1.98 V, each trimmed and read at that supply (own row) | within 2.0 | | | | 1.27 / 2.25 | | extracted core | missed at 1.98 V (pending) |
 | supply, %/V at 27 C | at most 1.0 | 0.43 | 0.51 | 0.43 | 0.72 | 0.86 | extracted core | met |
-| noise, C rms (estimate from .noise) | at most 0.035 (stretch 0.02) | 0.0120 | 0.0101 | | | | schematic blocks | met, stretch met |
+| noise, C rms, two-sample (Allan) deviation at 4.096 ms (estimate from .noise) | at most 0.035 (stretch 0.02) | 0.0120 | 0.0101 | | | | schematic blocks | met, stretch met |
 | noise_total, C rms, 200 full-window conversions | at most 0.05 | 0.0327 | 0.0321 | | | | model | met |
 | startup_bias, us, ramp 1 us / 100 us | at most 20 | 10.3 / 0 | 10.0 / 0 | 10.5 / 0 | 10.4 / 0 | 8.4 / 0 | extracted core | met |
-| startup_edge, us, ramp 1 us / 100 us | at most 50 | 7.6 / 0 | 6.9 / 0 | 7.8 / 0 | 7.8 / 0 | 6.4 / 0 | extracted core | met |
+| startup_edge, oscillator settled (first of eight periods within 5 % of the final), us, ramp 1 us / 100 us | at most 50 | 7.6 / 0 | 6.9 / 0 | 7.8 / 0 | 7.8 / 0 | 6.4 / 0 | extracted core | met |
 | idd, uA | at most 28 | 20.1 | | | | | extracted core | met |
 | proof_typical and proof, counts | within 1 | 0.13 | 0.37 | 0.01 | 0.12 | 0.18 | extracted core, counter in d_cosim | met |
 | model_f27, % | within 2 | 0.006 | 0.001 | 0.009 | 0.007 | 0.005 | model against extracted core | met |

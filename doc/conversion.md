@@ -4,7 +4,7 @@ The counter delivers COUNT, the number of oscillator cycles in one window of 2^1
 
 ## Trim at the tester
 
-The tester converts at -40 C and 85 C in normal mode with the full window and keeps the two counts N1 and N2. It then writes:
+The tester converts at -40 C and 85 C in normal mode with the full window, at the supply at which the part will run, and keeps the two counts N1 and N2. It then writes:
 
 | Word | Width | Sign | LSB | Value |
 |---|---|---|---|---|

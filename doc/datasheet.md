@@ -74,7 +74,7 @@ The test pins are static. The bias restarts by itself when TEST_IFORCE falls, ev
 
 ## Trim
 
-The tester converts once at -40 C and once at 85 C, in normal mode with the full window, and keeps the counts N1 and N2. It writes TRIM_OFFSET = N1 and TRIM_GAIN = round(125 x 2^20 / (N2 - N1)), halves rounded up. A part with N2 - N1 under 2001 counts cannot be trimmed and is rejected. The logic then reads
+The tester converts once at -40 C and once at 85 C, in normal mode with the full window and at the supply at which the part will run, and keeps the counts N1 and N2. It writes TRIM_OFFSET = N1 and TRIM_GAIN = round(125 x 2^20 / (N2 - N1)), halves rounded up. A part with N2 - N1 under 2001 counts cannot be trimmed and is rejected. The logic then reads
 
     T_LIN = -40 + (COUNT - TRIM_OFFSET) x TRIM_GAIN / 2^20
     TEMP = T_LIN + c (T_LIN + 40)(T_LIN - 85), in 1/128 C
@@ -91,13 +91,13 @@ Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maxim
 | Oscillator frequency, mismatch | 27 C, tt, 20 fixed-seed samples | 1.773 | | 1.909 | MHz | extracted |
 | Chord slope | -40 to 85 C | 0.354 | 0.374 | 0.418 | %/C | extracted |
 | Counts per C | full window, at the corner's temperature | 20.0 | 28.6 | 52.0 | counts/C | extracted |
-| Residual error after trim | seven temperatures, two-point trim and curvature | | 0.06 | 2.25 | C | extracted, 2.25 C at fs with low R and C (see below) |
+| Residual error after trim | seven temperatures, two-point trim and curvature, trimmed and read at the same supply | | 0.06 | 2.25 | C | extracted, 2.25 C at fs with low R and C (see below) |
 | Supply sensitivity | 1.62 to 1.98 V, 27 C | 0.43 | 0.43 | 0.86 | %/V | extracted |
-| Analog noise, one conversion | tt and ss, estimate from .noise | 0.0102 | 0.0120 | | C rms | schematic blocks |
+| Analog noise | two-sample (Allan) deviation of full-window conversions, tt and ss, estimate from .noise | 0.0101 | 0.0120 | | C rms | schematic blocks |
 | Noise with quantization, one conversion | rms of 200 conversions about the noiseless count | 0.0215 | 0.0327 | 0.0327 | C rms | model |
 | Two-sample noise with quantization | successive full-window conversions | 0.0117 | 0.0157 | 0.0240 | C rms | model |
 | Bias start-up | from zero, 1 us and 100 us supply ramps | | 10.3 | 10.5 | us | extracted |
-| First oscillator edge | same | | 7.6 | 7.8 | us | extracted |
+| Oscillator settled | same, first of eight periods within 5 % of the final | | 7.6 | 7.8 | us | extracted |
 | Supply current | normal mode, test pins low | | 20.1 | | uA | extracted, tt only |
 | Frequency with 1 uA forced | TEST_IFORCE high | 0.676 | 0.754 | 0.845 | MHz | extracted |
 | Frequency with 5 uA forced | TEST_IFORCE high | 3.292 | 3.655 | 4.098 | MHz | extracted |
@@ -113,7 +113,7 @@ Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maxim
 | Count path slack | against its 62.5 ns bound, same corners | 60.83 | | | ns | flow bench |
 | Logic size | thermo_digital through the stock flow, 209.55 by 209.55 um die | | 1,881 | | cells | flow bench |
 
-Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The dead time's change with the supply is over the budget of 5 %/V at every corner, and the supply sensitivity, which holds it, is met. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.40 C) and with fs transistors and low R and C (2.25 C).
+Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The dead time's change with the supply is over the budget of 5 %/V at every corner, and the supply sensitivity, which holds it, is met. OSC toggles from about the moment the supply crosses 1.62 V, with its first periods longer than the final one, and it has settled by the time of the row Oscillator settled, so firmware should start its first conversion no earlier. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.40 C) and with fs transistors and low R and C (2.25 C).
 
 The residual row holds at every crossing of process, supply and passives but one. Over the 20 crossings of five processes, 1.62 and 1.98 V and low or high R and C (`make crossings`, commit e20c181), the residual lies between -2.25 and +0.92 C, and it exceeds the specification's 2.0 C only with fs transistors at 1.98 V and low R and C, where it reaches -2.25 C. There the bias current bends more with temperature than at the typical corner, whose curvature constant the logic holds. The supply sensitivity is largest with ss transistors and low R and C, 0.864 %/V (`make crossings-supply`).
 
