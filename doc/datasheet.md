@@ -113,7 +113,7 @@ Conditions are VDD 1.62 to 1.98 V, VREF 0.6 V and -40 to 85 C. Minimum and maxim
 | Count path slack | against its 62.5 ns bound, same corners | 60.83 | | | ns | flow bench |
 | Logic size | thermo_digital through the stock flow, 209.55 by 209.55 um die | | 1,881 | | cells | flow bench |
 
-Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The dead time's change with the supply is over the budget of 5 %/V at every corner, and the supply sensitivity, which holds it, is met. OSC toggles from about the moment the supply crosses 1.62 V, with its first periods longer than the final one, and it has settled by the time of the row Oscillator settled, so firmware should start its first conversion no earlier. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.40 C) and with fs transistors and low R and C (2.25 C).
+Counts per C is f times 4.096 ms times the local fractional slope (1/f) df/dT at each corner's temperature, from a cubic fit of log f to the tempco bench's seven temperatures in the same run. The dead time's change with the supply is over the budget of 5 %/V at every corner, and the supply sensitivity, which holds it, is met. Both start-up rows count from the moment the supply crosses 1.62 V. On the 1 us ramp OSC toggles from about that moment, and on the 100 us ramp it starts well before it. Its first periods are longer than the final one, and it has settled by the time of the row Oscillator settled, so firmware should start its first conversion no earlier. The start-up rows give 0 us for the 100 us ramp, because bias and oscillator settle before the supply reaches 1.62 V. The noise of one conversion on the model holds the flicker's slow wander over 200 conversions as well, so it is larger than the two-sample figure, which is the specification's measure. The stretch goals of the specification are 0.02 C rms of analog noise, which is met, and a residual within 1.0 C, which is missed at ff (1.40 C) and with fs transistors and low R and C (2.25 C).
 
 The residual row holds at every crossing of process, supply and passives but one. Over the 20 crossings of five processes, 1.62 and 1.98 V and low or high R and C (`make crossings`, commit e20c181), the residual lies between -2.25 and +0.92 C, and it exceeds the specification's 2.0 C only with fs transistors at 1.98 V and low R and C, where it reaches -2.25 C. There the bias current bends more with temperature than at the typical corner, whose curvature constant the logic holds. The supply sensitivity is largest with ss transistors and low R and C, 0.864 %/V (`make crossings-supply`).
 
